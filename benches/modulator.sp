@@ -1,0 +1,52 @@
+BACELD modulator from a supply ramp: reset, calibration, then a DC input
+.param vin=0.5
+.param period=31.25n
+.param ramp=0.5u
+.param release=1u
+.param stop={release + 344*period}
+
+.include $ROOT/spice/modulator.sp
+.model baceld_logic_cosim d_cosim simulation="$ROOT/build/cosim/baceld_logic_cosim.so" delay=100p
+
+* SUPPLY, REFERENCES AND BIAS
+vsupply vdd 0 pwl(0 0 {ramp} {vdd})
+vrefp refp_source 0 pwl(0 0 {ramp} 1.15)
+vrefn refn_source 0 pwl(0 0 {ramp} 0.65)
+vvcm vcm_source 0 pwl(0 0 {ramp} 0.9)
+rrefp refp_source refp 50
+rrefn refn_source refn 50
+rvcm vcm_source vcm 50
+ibias vdd ibias pwl(0 0 {ramp} 20u)
+
+* INPUT
+* vin is in full-scale units, so +-vin/4 V on each side around vcm
+vinp vinp_source 0 pwl(0 0 {ramp} {0.9 + 0.25*vin})
+vinn vinn_source 0 pwl(0 0 {ramp} {0.9 - 0.25*vin})
+rinp vinp_source vinp 100
+rinn vinn_source vinn 100
+vvin vin_level 0 {vin}
+
+* CLOCK AND RESET
+vclk clk_source 0 pulse(0 {vdd} {ramp} 200p 200p {period/2 - 200p} {period})
+rclk clk_source clk 50
+vrst rst_source 0 pwl(0 0 {release} 0 {release + 200p} {vdd})
+rrst rst_source rst_n 50
+
+xmod vinp vinn clk rst_n refp refn vcm ibias vdd 0 code1 code0 cal_done modulator
+
+.option method=gear
+.control
+set wr_singlescale
+set wr_vecnames
+tran 0.1n $&stop
+meas tran done_at when v(cal_done)=0.9 rise=1
+let start = done_at + 32*31.25e-9
+let finish = start + 256*31.25e-9
+meas tran supply_current avg i(vsupply) from=$&start to=$&finish
+meas tran supply_level avg v(vdd) from=$&start to=$&finish
+let power_mw = -supply_current*supply_level*1e3
+print power_mw
+linearize v(vin_level) v(vdd) v(xmod.p1) v(xmod.p2) v(xmod.p2d) v(xmod.qh) v(xmod.ql) v(xmod.xdac.upq) v(xmod.xdac.dnq) v(code1) v(code0) v(cal_done) v(rst_n)
+wrdata modulator.dat v(vin_level) v(vdd) v(xmod.p1) v(xmod.p2) v(xmod.p2d) v(xmod.qh) v(xmod.ql) v(xmod.xdac.upq) v(xmod.xdac.dnq) v(code1) v(code0) v(cal_done) v(rst_n)
+.endc
+.end

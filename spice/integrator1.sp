@@ -1,0 +1,42 @@
+* First integrator: Cs1 = 1 pF, Ci1 = 2 pF per side (k1 = 0.5), DAC charge enters at the summing nodes
+.subckt integrator1 vinp vinn sump sumn outp outn vcm vcmi vbp vbpc vbn vbnc p1 p1d p2 p2d rst vdd vss
+
+* INPUT SAMPLING
+* bootstrapped, input is 0.9 V +- 0.25 V
+xsample_p vinp leftp p1d vdd vss bootsw
+xsample_n vinn leftn p1d vdd vss bootsw
+* left plates shorted, only differential charge moves
+xshort leftp leftn p2d vdd vss tgate
+
+* 1 pF each side, 22.2 um square
+xcs_p leftp rightp sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 mf=1 m=1
+xcs_n leftn rightn sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 mf=1 m=1
+
+* right plates at vcmi, then onto the summing nodes
+xrvcm_p rightp p1 vcmi vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+xrvcm_n rightn p1 vcmi vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+xrsum_p rightp p2 sump vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+xrsum_n rightn p2 sumn vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+
+* INTEGRATING CAPACITORS
+* 2 pF each side, 31.45 um square
+xci_p sump outp sky130_fd_pr__cap_mim_m3_1 w=31.45 l=31.45 mf=1 m=1
+xci_n sumn outn sky130_fd_pr__cap_mim_m3_1 w=31.45 l=31.45 mf=1 m=1
+
+* RESET
+* Each plate of Ci returns to its own level, summing side to vcmi and output side to vcm.
+xreset_sp sump rst vcmi vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
+xreset_sn sumn rst vcmi vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
+xreset_op outp vcm rst vdd vss tgate
+xreset_on outn vcm rst vdd vss tgate
+
+* AMPLIFIER
+* P-side charge lands on inn, so outp follows vinp
+xota sumn sump outp outn vcm vbp vbpc vbn vbnc p1 p2 vdd vss ota
+
+* estimated wire loads
+cw_sump sump vss 10f
+cw_sumn sumn vss 10f
+cw_outp outp vss 15f
+cw_outn outn vss 15f
+.ends integrator1
