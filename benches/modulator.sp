@@ -35,10 +35,11 @@ rrst rst_source rst_n 50
 xmod vinp vinn clk rst_n refp refn vcm ibias vdd 0 code1 code0 cal_done modulator
 
 .option method=gear
+.tran 0.1n {stop} 0 1n
 .control
 set wr_singlescale
 set wr_vecnames
-tran 0.1n $&stop
+run
 meas tran done_at when v(cal_done)=0.9 rise=1
 let start = done_at + 32*31.25e-9
 let finish = start + 256*31.25e-9
