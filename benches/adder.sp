@@ -1,6 +1,5 @@
 * passive adder, threshold and weights at the comparator inputs
 
-.param vdd=1.8
 .param tclk=31.25n
 .param ts=0.3n
 

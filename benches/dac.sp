@@ -1,6 +1,5 @@
 * three-level DAC charge steps into an integrator stand-in
 
-.param vdd=1.8
 .param tclk=31.25n
 
 * SUPPLY, REFERENCES AND BIAS

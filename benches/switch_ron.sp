@@ -1,6 +1,5 @@
-* switch on-resistance at the three signal levels, bootstrapped switch and transmission gate
+* switch on-resistance from 0.65 V to 1.15 V, bootstrapped switch and transmission gate
 
-.param vdd=1.8
 .param dv=20m
 
 * SUPPLY RAMP AND ENABLE
@@ -35,6 +34,15 @@ rl3 mb3 lb3 100
 vl3 lb3 0 1.15
 xcb3 ob3 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 
+* The transmission gate is weakest near 0.85 V, between its two devices.
+vb4 sb4 0 {0.85+dv}
+rb4 sb4 ib4 100
+xb4 ib4 ob4 en vdd 0 bootsw
+vmb4 ob4 mb4 0
+rl4 mb4 lb4 100
+vl4 lb4 0 0.85
+xcb4 ob4 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+
 * TRANSMISSION GATES
 vt1 st1 0 {0.65+dv}
 rt1 st1 it1 100
@@ -60,9 +68,17 @@ rm3 mt3 lt3 100
 vn3 lt3 0 1.15
 xct3 ot3 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 
+vt4 st4 0 {0.85+dv}
+rt4 st4 it4 100
+xt4 it4 ot4 on vdd 0 tgate
+vmt4 ot4 mt4 0
+rm4 mt4 lt4 100
+vn4 lt4 0 0.85
+xct4 ot4 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+
 .control
-save v(ib1) v(ob1) i(vmb1) v(ib2) v(ob2) i(vmb2) v(ib3) v(ob3) i(vmb3)
-save v(it1) v(ot1) i(vmt1) v(it2) v(ot2) i(vmt2) v(it3) v(ot3) i(vmt3)
+save v(ib1) v(ob1) i(vmb1) v(ib2) v(ob2) i(vmb2) v(ib3) v(ob3) i(vmb3) v(ib4) v(ob4) i(vmb4)
+save v(it1) v(ot1) i(vmt1) v(it2) v(ot2) i(vmt2) v(it3) v(ot3) i(vmt3) v(it4) v(ot4) i(vmt4)
 * Keep the 50 ps step. With 20 ps, ngspice 45 stops this deck at an enable
 * edge with a time step too small.
 tran 50p 235n
@@ -73,14 +89,16 @@ tran 50p 235n
 * grid first so that the sample is a plain vector index.
 linearize
 let k = (7*31.25n + 13n)/50p
-let ron = vector(6)
+let ron = vector(8)
 let ron[0] = (v(ib1)[k] - v(ob1)[k])/i(vmb1)[k]
 let ron[1] = (v(ib2)[k] - v(ob2)[k])/i(vmb2)[k]
 let ron[2] = (v(ib3)[k] - v(ob3)[k])/i(vmb3)[k]
 let ron[3] = (v(it1)[k] - v(ot1)[k])/i(vmt1)[k]
 let ron[4] = (v(it2)[k] - v(ot2)[k])/i(vmt2)[k]
 let ron[5] = (v(it3)[k] - v(ot3)[k])/i(vmt3)[k]
-echo ohm, bootsw then tgate, at 0.65 0.9 1.15 V: $&ron
+let ron[6] = (v(ib4)[k] - v(ob4)[k])/i(vmb4)[k]
+let ron[7] = (v(it4)[k] - v(ot4)[k])/i(vmt4)[k]
+echo ohm, bootsw then tgate at 0.65 0.9 1.15 V, then bootsw and tgate at 0.85 V: $&ron
 
 * A reversed or floating switch gives a negative resistance and no figure.
 if vecmin(ron) > 0

@@ -100,3 +100,20 @@ is entered below the first set. Every finding is kept with the test or run that 
      - serious
      - A second whole-modulator run at -0.5 FS.
      - ``dc_mean_negative`` (``modulator.mean_error_pct`` at vin = -0.5, every corner)
+
+Departures from the plan
+------------------------
+
+The blocks, ports, phases and loop coefficients are those of the plan. The first cut departs from it in the
+following details, none of which changes a block boundary or the timing table.
+
+- The adder samples the input through lvt transmission gates, not bootstrapped switches. Its error lands in front of
+  the quantizer, where it is shaped like quantization noise, and R1 is still met because no regular-Vt device passes
+  a mid-rail node. The first integrator keeps its bootstrapped input switches.
+- Both integrators use the same OTA cell, so OTA2 draws about 1.1 mW where the plan budgets 0.45 mW. The whole
+  modulator draws 2.47 mW at tt in the ``modulator`` run, against the 6.5 mW limit.
+- The delayed phases p1d and p2d lag their early phases by about 0.13 ns at tt. A gate-delay lag of 0.3 ns does not fit
+  the 0.5 ns to 1.5 ns non-overlap window at both fast_cold and slow_cold (see the clock generator note).
+- The calibration search takes one settling clock and seven votes for each of the five bits, so cal_done rises
+  40 clocks after reset release.
+- The integrator reset also shorts the two summing nodes to each other (see the settling note).

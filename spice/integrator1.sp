@@ -27,6 +27,9 @@ xci_n sumn outn sky130_fd_pr__cap_mim_m3_1 w=31.45 l=31.45 mf=1 m=1
 * Each plate of Ci returns to its own level, summing side to vcmi and output side to vcm.
 xreset_sp sump rst vcmi vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
 xreset_sn sumn rst vcmi vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
+* The summing nodes are also shorted to each other, so charge still arriving from the sampling
+* capacitors during reset cannot drive the open-loop OTA into its rails.
+xreset_sd sump rst sumn vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
 xreset_op outp vcm rst vdd vss tgate
 xreset_on outn vcm rst vdd vss tgate
 

@@ -23,6 +23,9 @@ xci_n sumn outn sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mf=1 m=1
 * RESET
 xreset_sp sump rst vcmi vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
 xreset_sn sumn rst vcmi vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
+* The summing nodes are also shorted to each other, so charge still arriving from the sampling
+* capacitors during reset cannot drive the open-loop OTA into its rails.
+xreset_sd sump rst sumn vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
 xreset_op outp vcm rst vdd vss tgate
 xreset_on outn vcm rst vdd vss tgate
 

@@ -1,0 +1,78 @@
+# BACELD
+
+BACELD is a second-order discrete-time delta-sigma modulator for the baseband of a GSM/EDGE-class receiver on SKY130 (sky130A, 1.8 V devices). It converts a 250 kHz band at a 32 MHz clock (OSR 64) with a three-level quantizer. Full scale (FS) is the 0.5 V differential peak reference.
+
+The loop is a CIFF cascade of two delaying integrators with one full clock of excess delay in the feedback path. The decision v[n] reaches the DAC and the adder in cycle n+1, which gives the comparators, their latches and the calibration logic a whole cycle. The delay-free coefficients of a maximally flat NTF with an out-of-band gain of 2 (a1 = 1.2679, a2 = 0.5359) are mapped onto the delayed loop by matching terms in z^-1/(1 - z^-1), which gives kf = a1, b1 = a1 + a2 and b2 = a2. A direct kf branch at the adder compensates the delay, and the input is fed to the adder as well, so the STF stays near unity. The mapping follows "A 4th-Order Wideband Sigma Delta Modulator Using Linear System Theory Technique" (Ren et al.), Section 3.1.
+
+At start-up the integrators are held in reset, the DAC is held at zero and both comparators have their inputs shorted to vcm. The logic then runs a successive-approximation search on both 5-bit capacitive trim codes and releases the loop 40 clocks after reset.
+
+## Block diagram
+
+```
+              +-------------------+  x1'  +-------------------+  x2'
+ vinp, vinn --+-> integrator1     |--+--->| integrator2       |----+
+              |  (ota, bootsw,    |  |    | (ota, tgate,      |    |
+              |   Cs1 1 pF, Ci1   |  |    |  Cs2 0.2 pF,      |    |
+              |   2 pF)           |  |    |  Ci2 0.5 pF)      |    |
+              |   ^ summing nodes |  |    +-------------------+    |
+              |   |               |  |                             |
+              |  dac (Cd1 1 pF,   |  |   +-------------------------v--+      +-------------+
+              |   phase-1 latch)  |  +-->| adder: u, 3.608 x1',       |----->| quantizer   |--> qh, ql
+              +---^---------------+  u ->| 2.680 x2', -1.268 v[n-1],  |  y   | 2 StrongARM |
+                  |                      | -+0.5 FS threshold         |      | 5-bit trims |
+                  |                      +---------------^------------+      +------^------+
+                  |  up, dn (v[n-1])                     | up, dn                   | trimh, triml, cal
+                  +--------------------------------------+----------- baceld_logic (clocked by p1)
+ clk --> clockgen --> p1 p1d p2 p2d pc            ibias --> bias --> vbp vbpc vbn vbnc vcmi
+```
+
+| Block | File | Ports |
+|---|---|---|
+| Clock generator | cells/clockgen.sch | clk p1 p1d p2 p2d pc vdd vss |
+| Bias | cells/bias.sch | ibias vbp vbpc vbn vbnc vcmi vdd vss |
+| OTA | cells/ota.sch | inp inn outp outn vcm vbp vbpc vbn vbnc p1 p2 vdd vss |
+| Bootstrapped switch | cells/bootsw.sch | in out en vdd vss |
+| Transmission gate | cells/tgate.sch | a b en vdd vss |
+| DAC | cells/dac.sch | up dn p1 p1d p2 p2d refp refn vcm vcmi outp outn vdd vss |
+| Adder | cells/adder.sch | inp inn x1p x1n x2p x2n up dn refp refn vcm p1 p1d p2 p2d yhp yhn ylp yln vdd vss |
+| Quantizer | cells/quantizer.sch | yhp yhn ylp yln pc cal trimh[4:0] triml[4:0] vcm qh ql vdd vss |
+| Integrators | spice/integrator1.sp, spice/integrator2.sp | see the files |
+| Modulator | spice/modulator.sp | vinp vinn clk rst_n refp refn vcm ibias vdd vss code1 code0 cal_done |
+| Logic | rtl/baceld_logic.sv | clk (p1) rst_n qh ql up dn trimh[4:0] triml[4:0] cal cal_done code[1:0] |
+| Co-simulation wrapper | rtl/baceld_logic_cosim.sv | in[3:0] = {ql, qh, rst_n, clk}, out[15:0] = {code, cal_done, cal, trimh, triml, dn, up} |
+
+The output code is two's complement (01 for +1, 00 for 0, 11 for -1).
+
+## Results
+
+RESULTS_TABLE
+
+## Set-up
+
+The EDA tools (xschem, ngspice, Verilator, signoff) and the sky130A PDK under $PDK_ROOT are taken as installed on the machine. On a fresh machine two commands do everything:
+
+```
+make typical VIN=0.5     # main job: builds the netlists and the logic, runs the whole modulator at tt
+make check               # tests: Python packages, build, unit tests, then signoff run on signoff/baceld.toml
+```
+
+`make check` installs the Python packages in requirements.txt with pip. CI runs `.ci/run`, which calls `make check`.
+
+## Make targets
+
+| Target | What it does |
+|---|---|
+| `make typical VIN=0.5` | whole modulator at tt and 1.8 V from a supply ramp, calibrated by the logic, prints the bitstream mean (VIN in FS) |
+| `make corners` | the same bench at tt, slow_cold, slow_hot and fast_cold |
+| `make cal-mc` | calibration bench over its fixed-seed mismatch set (8 samples a corner), printing raw and residual offsets, trim step and range |
+| `make test` | Python unit tests |
+| `make netlist`, `make cosim` | xschem netlists of the leaf cells, and the Verilator library of the logic for d_cosim |
+| `make signoff` | `signoff run signoff/baceld.toml` |
+
+## Sign-off
+
+The project needs the `signoff` command, installed on the machine. `signoff run signoff/baceld.toml` runs every bench at the corners of signoff/baceld.limits.toml (a copy of the locked limits), holds each figure to its row, and ends with one verdict line. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failed item is listed in signoff/pending, which also lists the parts of the specification that are not built yet. The leaf cells are listed in signoff/baceld.toml, and the integrators and the modulator are included by the decks.
+
+## CI ledger
+
+LEDGER
