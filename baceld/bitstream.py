@@ -95,3 +95,8 @@ def undecided(levels, vdd):
     """Samples that lie between 10% and 90% of the supply."""
     levels = np.asarray(levels)
     return int(np.sum((levels > 0.1 * vdd) & (levels < 0.9 * vdd)))
+
+
+def undecided_at(time, signals, edges, vdd):
+    """Undecided samples of every signal, each read at every edge."""
+    return sum(undecided(np.interp(edges, time, signal), vdd) for signal in signals)

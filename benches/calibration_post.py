@@ -28,8 +28,8 @@ def main():
     captures = captures[captures > release[0]]
     print(f"cal_clocks = {int(np.sum(captures < done[0]))}")
 
-    samples = np.concatenate([np.interp(captures, time, record[name]) for name in ("v(qh)", "v(ql)")])
-    print(f"metastable_count = {bitstream.undecided(samples, vdd)}")
+    comparators = [record["v(qh)"], record["v(ql)"]]
+    print(f"metastable_count = {bitstream.undecided_at(time, comparators, captures, vdd)}")
 
 
 if __name__ == "__main__":

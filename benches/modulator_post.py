@@ -59,8 +59,9 @@ def main():
         sys.exit("rst_n never rose")
     captures = bitstream.rising_edges(time, record["v(xmod.p1)"], vdd / 2)
     captures = captures[captures > release[0]]
-    samples = np.concatenate([np.interp(captures, time, record[name]) for name in ("v(xmod.qh)", "v(xmod.ql)")])
-    print(f"metastable_count = {bitstream.undecided(samples, vdd)}")
+    comparators = [record["v(xmod.qh)"], record["v(xmod.ql)"]]
+    print(f"metastable_count = {bitstream.undecided_at(time, comparators, captures, vdd)}")
+
 
 if __name__ == "__main__":
     try:

@@ -111,3 +111,11 @@ def test_changes_are_counted_inside_windows_only():
 
 def test_undecided_samples_are_counted():
     assert bitstream.undecided([0.0, 0.5, 0.9, 1.7, 1.8], 1.8) == 2
+
+
+def test_undecided_samples_are_read_at_edges():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    settled = np.array([0.0, 1.8, 1.8, 0.0])
+    hanging = np.array([0.0, 0.9, 0.9, 0.0])
+    assert bitstream.undecided_at(time, [settled, hanging], [1.0, 2.0], 1.8) == 2
+    assert bitstream.undecided_at(time, [settled, settled], [1.0, 2.0], 1.8) == 0
