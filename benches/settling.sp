@@ -50,7 +50,7 @@ xadder vinp vinn x1p x1n x2p x2n up dn refp refn vcm p1 p1d p2 p2d yhp yhn ylp y
 .option method=gear
 .tran 0.1n {start + 70*period}
 .control
-save v(x1p) v(x1n) v(p2) v(vinp) v(vinn) v(refp) v(refn) v(vdd)
+save v(x1p) v(x1n) v(p2) v(p1d) v(vinp) v(vinn) v(refp) v(refn) v(vdd)
 run
 let half = v(vdd)[0]/2
 let output = v(x1p) - v(x1n)
@@ -60,18 +60,25 @@ let c4 = 2e-9 + 64*31.25e-9 + 1e-9
 let c8 = 2e-9 + 68*31.25e-9 + 1e-9
 meas tran rise_a when v(p2)=half rise=1 td=$&c4
 meas tran rise_b when v(p2)=half rise=1 td=$&c8
+meas tran sample_a when v(p1d)=half fall=1 td=$&c4
+meas tran sample_b when v(p1d)=half fall=1 td=$&c8
 let at_a = rise_a + 14n
 let at_b = rise_b + 14n
 let before_a = rise_a - 0.5n
 let before_b = rise_b - 0.5n
+
+* The input and the references are read where the bootstrapped switch and the DAC gates open,
+* because the pins ring through their source resistance in the non-overlap gap after it.
+let taken_a = sample_a - 0.1n
+let taken_b = sample_b - 0.1n
 meas tran out_a find output at=$&at_a
 meas tran out_b find output at=$&at_b
 meas tran base_a find output at=$&before_a
 meas tran base_b find output at=$&before_b
-meas tran input_a find input at=$&before_a
-meas tran input_b find input at=$&before_b
-meas tran reference_a find reference at=$&before_a
-meas tran reference_b find reference at=$&before_b
+meas tran input_a find input at=$&taken_a
+meas tran input_b find input at=$&taken_b
+meas tran reference_a find reference at=$&taken_a
+meas tran reference_b find reference at=$&taken_b
 
 * ideal step is k1 (u - v) with v = -1 in cycle 4 and +1 in cycle 8
 let ideal_a = 0.5*(input_a + reference_a)
