@@ -45,7 +45,33 @@ The output code is two's complement (01 for +1, 00 for 0, 11 for -1).
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one `signoff run signoff/baceld.toml` (the CI command, run on a clean clone on 2026-12-22) and is taken on the schematics: no block is drawn yet, so nothing is extracted. Worst means the worst over tt, slow_cold, slow_hot and fast_cold, and over the 8 mismatch samples a corner where a row has them.
+
+| Row | Limit | Worst | Where | Source |
+|---|---|---|---|---|
+| dc_mean_typical, bitstream mean error at +0.5 FS | 1 % FS | 0.0061 % FS | tt | schematic, modulator |
+| dc_mean, the same at every corner | 1 % FS | 0.0666 % FS | slow_hot | schematic, modulator |
+| dc_mean_negative, the same at -0.5 FS | 1 % FS | 0.0787 % FS | slow_hot | schematic, modulator |
+| power while converting | 6.5 mW | 2.47 mW | tt | schematic, modulator |
+| residual_offset after trim | 3 mV | 2.44 mV | slow_hot | schematic, calibration |
+| raw_offset before trim (printed only) | none | 0.69 to 6.69 mV | 32 samples | schematic, calibration |
+| calibration_time | 128 clocks | 40 clocks | every run | schematic, calibration |
+| trim_step | 2 mV | 1.88 mV | tt | schematic, calibration |
+| trim_range | at least 16 mV | 17.1 mV | slow_cold | schematic, calibration |
+| ota1_gain over +-0.5 V | at least 55 dB | 55.9 dB | slow_hot | schematic, ota_gain |
+| settling 14 ns into phase 2 | 1 % | 0.81 % | slow_hot | schematic, settling |
+| stability, differential phase margin | at least 60 deg | 70.4 deg | fast_cold | schematic, stability |
+| cm_stability, CMFB phase margin | at least 45 deg | 85.1 deg | slow_hot | schematic, stability |
+| switch_settling, R C ln(4096) with 1 pF | 7 ns | 5.38 ns | slow_cold | schematic, switch_ron |
+| clock non-overlap | 0.5 to 1.5 ns | 0.535 to 1.462 ns | fast_cold, slow_cold | schematic, clocks |
+| DAC code changes inside phase 2 | 0 | 0 | every corner | schematic, modulator |
+| undecided comparator samples | 0 | 0 | every run | schematic, modulator and calibration |
+| co-simulation wrapper, mismatched bits | 0 | 0 of 320 | no corner | logic, walking_one |
+| stability operating point against transient | 10 mV | 6.87 mV | slow_hot | schematic, stability |
+
+The residual offset reaches 1.4 trim steps at slow_hot (2.44 mV against a 1.73 mV step), more than the one step that the search should leave. It meets the 3 mV limit, and the cause has not been looked into yet.
+
+Not measured yet, and listed in signoff/pending: model_agreement and sndr (the Python model is not built), the logic bench and Icarus reset test, the OpenROAD flow rows, and the quantizer layout with its area. The comparator, adder and DAC benches in signoff/baceld.toml are design benches that no row uses, so `signoff run` reports them as not run.
 
 ## Set-up
 
@@ -75,4 +101,18 @@ The project needs the `signoff` command, installed on the machine. `signoff run 
 
 ## CI ledger
 
-LEDGER
+From the same run on this machine (8 cores), which took 32 minutes from start to verdict. Each bench run uses one core, so its wall time is its core time.
+
+| Bench | Runs | Core-minutes | Each |
+|---|---|---|---|
+| modulator | 8 (4 corners, +0.5 and -0.5 FS) | 163.9 | 20.5 |
+| calibration | 32 (4 corners, 8 samples) | 44.4 | 1.4 |
+| settling | 4 | 8.6 | 2.1 |
+| stability | 4 | 3.4 | 0.9 |
+| ota_gain | 4 | 3.3 | 0.8 |
+| clocks | 4 | 0.5 | 0.1 |
+| switch_ron | 2 | 0.1 | under 0.1 |
+| walking_one | 1 | under 0.1 | under 0.1 |
+| total | 59 | 224 | |
+
+The total is above the 150 core-minutes planned, because a whole-modulator run takes about 20 core-minutes and not 10. On a 2-core machine the same work would need about 112 minutes, close to the 120-minute CI limit (an estimate from these figures, not a run).
