@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading it against the specification, working each case by hand and,
-for R1, R4 and R12, by short simulations. A second set of cases was later worked from the plan alone; each that held
-is entered below the first set. Every finding is kept with the test or run that now covers it. Rows in
+Findings R1 to R14 come from the review of the plan before design work, which worked each case by hand and reran
+R1, R4 and R12 as short simulations. C1 comes from a second set of cases worked from the plan by reading, and was
+then run on the transistor-level modulator. Every finding is kept with the test or run that now covers it. Rows of
 ``signoff/baceld.toml`` are named in the last column, so a finding that loses its cover shows in ``signoff run``.
 
 .. list-table::
@@ -98,7 +98,8 @@ is entered below the first set. Every finding is kept with the test or run that 
      - With the only whole-circuit input at +0.5 FS the quantizer input stays between -0.5 and +1.5 FS, so the -1
        level and the low comparator are never used. A dead dn branch or a wrong-signed kf level would pass every row.
      - serious
-     - A second whole-modulator run at -0.5 FS.
+     - A second whole-modulator run at -0.5 FS. In the sign-off run it gave a mean error of 0.0061 % FS at tt,
+       with 129 of the 256 measured codes at -1, and 0.0787 % FS at worst over the four corners.
      - ``dc_mean_negative`` (``modulator.mean_error_pct`` at vin = -0.5, every corner)
 
 Departures from the plan
