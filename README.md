@@ -52,7 +52,7 @@ Every figure below comes from one `signoff run signoff/baceld.toml` (the CI comm
 | dc_mean_typical, bitstream mean error at +0.5 FS | 1 % FS | 0.0061 % FS | tt | schematic, modulator |
 | dc_mean, the same at every corner | 1 % FS | 0.0666 % FS | slow_hot | schematic, modulator |
 | dc_mean_negative, the same at -0.5 FS | 1 % FS | 0.0787 % FS | slow_hot | schematic, modulator |
-| power while converting | 6.5 mW | 2.47 mW | tt | schematic, modulator |
+| power while converting, from vdd (the co-simulated logic draws none) | 6.5 mW | 2.47 mW | tt | schematic, modulator |
 | residual_offset after trim | 3 mV | 2.44 mV | slow_hot | schematic, calibration |
 | raw_offset before trim (printed only) | none | 0.69 to 6.69 mV | 32 samples | schematic, calibration |
 | calibration_time | 128 clocks | 40 clocks | every run | schematic, calibration |
