@@ -38,7 +38,7 @@ vup up 0 pwl(0 0 {5*tclk+ts} 0 {5*tclk+ts+0.2n} {vdd} {6*tclk+ts} {vdd} {6*tclk+
 vdn dn 0 pwl(0 0 {6*tclk+ts} 0 {6*tclk+ts+0.2n} {vdd} {7*tclk+ts} {vdd} {7*tclk+ts+0.2n} 0)
 
 * DEVICE UNDER TEST AND COMPARATOR INPUTS
-xdut inp inn x1p x1n x2p x2n up dn refp refn vcm p1 p1d p2 p2d yhp yhn ylp yln vdd 0 adder
+xdut inp inn x1p x1n x2p x2n up dn refp refn vcm p1 p1d p2 p2d yhp yhn ylp yln 0 vdd 0 adder
 cyhp yhp 0 10f
 cyhn yhn 0 10f
 cylp ylp 0 10f

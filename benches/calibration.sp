@@ -1,9 +1,6 @@
-quantizer calibration by the co-simulated logic, offsets before and after trim
+quantizer calibration by the co-simulated logic, then trip points behind the adder's output
 .param period=31.25n
 .param release={3*period}
-.param mode=0
-.param vdh=0 vdl=0
-.param codeh=16 codel=16
 
 * SUPPLY, CLOCK AND RESET
 * clk starts high, so every run opens in phase 1 with the comparators reset
@@ -15,46 +12,77 @@ rclk clk_source clk 50
 vrst rst_n 0 pwl(0 0 {release} 0 {release + 200p} {vdd})
 xclock clk p1 p1d p2 p2d pc vdd 0 clockgen
 
-* QUANTIZER INPUTS
-* The adder drives the comparators from about 0.36 pF a side.
-vhp hp_source 0 {0.9 + vdh/2}
-vhn hn_source 0 {0.9 - vdh/2}
-vlp lp_source 0 {0.9 + vdl/2}
-vln ln_source 0 {0.9 - vdl/2}
-rhp hp_source yhp 100
-rhn hn_source yhn 100
-rlp lp_source ylp 100
-rln ln_source yln 100
-xchp yhp 0 sky130_fd_pr__cap_mim_m3_1 w=13.3 l=13.3 mf=1 m=1
-xchn yhn 0 sky130_fd_pr__cap_mim_m3_1 w=13.3 l=13.3 mf=1 m=1
-xclp ylp 0 sky130_fd_pr__cap_mim_m3_1 w=13.3 l=13.3 mf=1 m=1
-xcln yln 0 sky130_fd_pr__cap_mim_m3_1 w=13.3 l=13.3 mf=1 m=1
+* ADDER OUTPUT
+* A copy of one adder copy's output side: the phase-1 reset of each right plate and the 0.36 pF that
+* the branches present to it. The left plates step in phase 2 as the real branches do at charge
+* redistribution, by an amount set per cycle below, and stand still during the search as the adder's do.
+xp1b p1b p1 vdd 0 inverter
+xhp yhp hp p1 p1b vcm vdd 0 adder_output
+xhn yhn hn p1 p1b vcm vdd 0 adder_output
+xlp ylp lp p1 p1b vcm vdd 0 adder_output
+xln yln ln p1 p1b vcm vdd 0 adder_output
 
-xquant yhp yhn ylp yln pc cal trimh4 trimh3 trimh2 trimh1 trimh0 triml4 triml3 triml2 triml1 triml0 vcm qh ql vdd 0 quantizer
+* LEFT-PLATE STEPS
+* The left plates follow p2d, so each cycle's step is taken at charge redistribution as in the adder.
+* The step sources and the mode are changed only at stops inside phase 1.
+vamph amph 0 dc 0
+vampl ampl 0 dc 0
+bhp hp_source 0 v = 0.9 + 0.5*v(amph)*v(p2d)/{vdd}
+bhn hn_source 0 v = 0.9 - 0.5*v(amph)*v(p2d)/{vdd}
+blp lp_source 0 v = 0.9 + 0.5*v(ampl)*v(p2d)/{vdd}
+bln ln_source 0 v = 0.9 - 0.5*v(ampl)*v(p2d)/{vdd}
+rhp hp_source hp 100
+rhn hn_source hn 100
+rlp lp_source lp 100
+rln ln_source ln 100
+
+xquant yhp yhn ylp yln pc trimh4 trimh3 trimh2 trimh1 trimh0 triml4 triml3 triml2 triml1 triml0 qh ql vdd 0 quantizer
 
 * LOGIC
 alogic_in [ql qh rst_n p1] [lql lqh lrst lclk] logic_in
 alogic [lql lqh lrst lclk] [lcode1 lcode0 lcal_done lcal lth4 lth3 lth2 lth1 lth0 ltl4 ltl3 ltl2 ltl1 ltl0 ldn lup] logic
 alogic_out [lcal_done lcal lth4 lth3 lth2 lth1 lth0 ltl4 ltl3 ltl2 ltl1 ltl0]
-+ [cal_done logic_cal logic_h4 logic_h3 logic_h2 logic_h1 logic_h0 logic_l4 logic_l3 logic_l2 logic_l1 logic_l0] logic_out
++ [cal_done cal logic_h4 logic_h3 logic_h2 logic_h1 logic_h0 logic_l4 logic_l3 logic_l2 logic_l1 logic_l0] logic_out
 .model logic_in adc_bridge(in_low={0.4*vdd} in_high={0.6*vdd} rise_delay=20p fall_delay=20p)
 .model logic d_cosim simulation="$ROOT/build/cosim/baceld_logic_cosim.so" delay=100p
 .model logic_out dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd} input_load=1f t_rise=100p t_fall=100p)
 
 * TRIM ACCESS
-* In mode 1 the bench holds the trim codes and opens the input short, so the offset at a chosen code
+* With mode at 1 the bench holds the trim codes, so the trip point at a chosen code
 * can be found by bisection. Mode 0 is the normal path from the logic.
-bcal cal 0 v = {mode} > 0.5 ? 0 : v(logic_cal)
-bh4 trimh4 0 v = {mode} > 0.5 ? {vdd*(floor(codeh/16) - 2*floor(codeh/32))} : v(logic_h4)
-bh3 trimh3 0 v = {mode} > 0.5 ? {vdd*(floor(codeh/8) - 2*floor(codeh/16))} : v(logic_h3)
-bh2 trimh2 0 v = {mode} > 0.5 ? {vdd*(floor(codeh/4) - 2*floor(codeh/8))} : v(logic_h2)
-bh1 trimh1 0 v = {mode} > 0.5 ? {vdd*(floor(codeh/2) - 2*floor(codeh/4))} : v(logic_h1)
-bh0 trimh0 0 v = {mode} > 0.5 ? {vdd*(codeh - 2*floor(codeh/2))} : v(logic_h0)
-bl4 triml4 0 v = {mode} > 0.5 ? {vdd*(floor(codel/16) - 2*floor(codel/32))} : v(logic_l4)
-bl3 triml3 0 v = {mode} > 0.5 ? {vdd*(floor(codel/8) - 2*floor(codel/16))} : v(logic_l3)
-bl2 triml2 0 v = {mode} > 0.5 ? {vdd*(floor(codel/4) - 2*floor(codel/8))} : v(logic_l2)
-bl1 triml1 0 v = {mode} > 0.5 ? {vdd*(floor(codel/2) - 2*floor(codel/4))} : v(logic_l1)
-bl0 triml0 0 v = {mode} > 0.5 ? {vdd*(codel - 2*floor(codel/2))} : v(logic_l0)
+vmode mode 0 dc 0
+vbh4 bench_h4 0 dc 0
+vbh3 bench_h3 0 dc 0
+vbh2 bench_h2 0 dc 0
+vbh1 bench_h1 0 dc 0
+vbh0 bench_h0 0 dc 0
+vbl4 bench_l4 0 dc 0
+vbl3 bench_l3 0 dc 0
+vbl2 bench_l2 0 dc 0
+vbl1 bench_l1 0 dc 0
+vbl0 bench_l0 0 dc 0
+bh4 trimh4 0 v = v(mode) > 0.5 ? v(bench_h4) : v(logic_h4)
+bh3 trimh3 0 v = v(mode) > 0.5 ? v(bench_h3) : v(logic_h3)
+bh2 trimh2 0 v = v(mode) > 0.5 ? v(bench_h2) : v(logic_h2)
+bh1 trimh1 0 v = v(mode) > 0.5 ? v(bench_h1) : v(logic_h1)
+bh0 trimh0 0 v = v(mode) > 0.5 ? v(bench_h0) : v(logic_h0)
+bl4 triml4 0 v = v(mode) > 0.5 ? v(bench_l4) : v(logic_l4)
+bl3 triml3 0 v = v(mode) > 0.5 ? v(bench_l3) : v(logic_l3)
+bl2 triml2 0 v = v(mode) > 0.5 ? v(bench_l2) : v(logic_l2)
+bl1 triml1 0 v = v(mode) > 0.5 ? v(bench_l1) : v(logic_l1)
+bl0 triml0 0 v = v(mode) > 0.5 ? v(bench_l0) : v(logic_l0)
+
+.subckt inverter out in vdd vss
+xn out in vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 mult=1 m=1
+xp out in vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.35 nrs=0.35 sa=0 sb=0 sd=0 mult=1 m=1
+.ends inverter
+
+* the adder's right-plate reset, sized as in the adder, with its 0.36 pF
+.subckt adder_output right left p1 p1b vcm vdd vss
+xrn right p1 vcm vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+xrp right p1b vcm vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.048 nrs=0.048 sa=0 sb=0 sd=0 mult=1 m=1
+xc left right sky130_fd_pr__cap_mim_m3_1 w=13.3 l=13.3 mf=1 m=1
+.ends adder_output
 
 .option method=gear
 .control
@@ -62,117 +90,216 @@ set wr_singlescale
 set wr_vecnames
 
 * CALIBRATION RUN
-* Each tran opens a new plot, so results that outlive it are kept in variables.
-tran 0.1n 1.45u
-meas tran done_at when v(cal_done)=0.9 rise=1
-let half_level = v(vdd)[0]/2
-set half = "$&half_level"
+* One transient carries the search and every trial after it. It stops in phase 1 of each cycle, where the
+* bench changes its sources with alter and resumes, so no trial pays for a new operating point.
+let period = 31.25n
+let next = 47*period + 2n
+stop when time > $&next
+tran 1n 10u
+let supply = v(vdd)[0]
+let half = supply/2
+let now = length(time) - 1
 let found_h = 0
 let found_l = 0
 let weight = 16
 foreach bit 4 3 2 1 0
-  meas tran level_h find v(trimh$bit) at=1.44u
-  meas tran level_l find v(triml$bit) at=1.44u
-  if level_h > $half
+  if v(trimh$bit)[now] > half
     let found_h = found_h + weight
   end
-  if level_l > $half
+  if v(triml$bit)[now] > half
     let found_l = found_l + weight
   end
   let weight = weight/2
 end
-print found_h
-print found_l
-set codes_h = ( 16 "$&found_h" 0 31 )
-set codes_l = ( 16 "$&found_l" 0 31 )
-linearize v(p1) v(rst_n) v(cal_done) v(qh) v(ql) v(vdd)
-wrdata calibration.dat v(p1) v(rst_n) v(cal_done) v(qh) v(ql) v(vdd)
+echo "found high $&found_h" > found.dat
+echo "found low $&found_l" >> found.dat
+echo "bisection $&next" >> found.dat
+echo "" > trips.dat
 
-* BISECTION
-* Each trial starts again in phase 1 and reads the latch just before the next rise of p1.
-alterparam mode = 1
-set trips_h = ( )
-set trips_l = ( )
-set index = 0
-foreach code_h $codes_h
-  let index = $index + 1
-  set index = "$&index"
-  set code_l = $codes_l[$index]
-  alterparam codeh = $code_h
-  alterparam codel = $code_l
-  set low_h = -0.064
-  set high_h = 0.064
-  set low_l = -0.064
-  set high_l = 0.064
-  repeat 10
-    let middle = ($low_h + $high_h)/2
-    set mid_h = "$&middle"
-    let middle = ($low_l + $high_l)/2
-    set mid_l = "$&middle"
-    alterparam vdh = $mid_h
-    alterparam vdl = $mid_l
-    reset
-    tran 0.05n 31n
-    meas tran decision_h find v(qh) at=30.9n
-    meas tran decision_l find v(ql) at=30.9n
-    if decision_h > $half
-      set high_h = $mid_h
-    else
-      set low_h = $mid_h
-    end
-    if decision_l > $half
-      set high_l = $mid_l
-    else
-      set low_l = $mid_l
-    end
+* TRIP POINTS
+* Codes in order: the one found, the next one up, the major carry (16 and 15), then the ends. The first
+* window reaches 3 mV either side of zero, the next is centred one typical step up, and the rest are centred
+* where the slope between the first two puts them, reaching 3 mV plus 30 % of the distance. A window that
+* missed its trip point is tried once more at twice the reach. Each trial follows a decision of the sign
+* opposite to the one before the last trial, so the comparators always carry a history of both signs, as
+* in operation. With residual_only set, only the code found is measured.
+alter vmode dc=1
+let codes_h = vector(6)
+let codes_l = vector(6)
+let codes_h[0] = found_h
+let codes_l[0] = found_l
+let codes_h[1] = found_h + 1 - 2*(found_h eq 31)
+let codes_l[1] = found_l + 1 - 2*(found_l eq 31)
+let codes_h[2] = 16
+let codes_l[2] = 16
+let codes_h[3] = 15
+let codes_l[3] = 15
+let codes_h[4] = 0
+let codes_l[4] = 0
+let codes_h[5] = 31
+let codes_l[5] = 31
+let code_count = 6
+if $?residual_only
+  let code_count = 1
+end
+let trips_h = vector(6)*0
+let trips_l = vector(6)*0
+let slope_h = 1.7m
+let slope_l = 1.7m
+let history = 20m
+let level = 0
+let index = 0
+while index < code_count
+  let code_h = codes_h[index]
+  let code_l = codes_l[index]
+  let rest_h = code_h
+  let rest_l = code_l
+  let weight = 16
+  foreach bit 4 3 2 1 0
+    let level = supply*(rest_h ge weight)
+    alter vbh$bit dc=$&level
+    let rest_h = rest_h - weight*(rest_h ge weight)
+    let level = supply*(rest_l ge weight)
+    alter vbl$bit dc=$&level
+    let rest_l = rest_l - weight*(rest_l ge weight)
+    let weight = weight/2
   end
-  let trip = ($low_h + $high_h)/2
-  set trips_h = ( $trips_h "$&trip" )
-  let trip = ($low_l + $high_l)/2
-  set trips_l = ( $trips_l "$&trip" )
+
+  * a pair of codes already measured is not measured again
+  let repeated = 0
+  let earlier = 0
+  while earlier < index
+    if (codes_h[earlier] = code_h) and (codes_l[earlier] = code_l)
+      let repeated = 1
+      let trips_h[index] = trips_h[earlier]
+      let trips_l[index] = trips_l[earlier]
+    end
+    let earlier = earlier + 1
+  end
+
+  let centre_h = trips_h[0] + slope_h*(code_h - found_h)
+  let centre_l = trips_l[0] + slope_l*(code_l - found_l)
+  let reach_h = 3m + 0.3*abs(slope_h*(code_h - found_h))*(index gt 1)
+  let reach_l = 3m + 0.3*abs(slope_l*(code_l - found_l))*(index gt 1)
+  let found_both_h = repeated
+  let found_both_l = repeated
+  let attempt = repeated*2
+  while attempt < 2
+    let low_h = centre_h - reach_h
+    let high_h = centre_h + reach_h
+    let low_l = centre_l - reach_l
+    let high_l = centre_l + reach_l
+    let above_h = 0
+    let below_h = 0
+    let above_l = 0
+    let below_l = 0
+    let input_above_h = 0
+    let input_below_h = 0
+    let input_above_l = 0
+    let input_below_l = 0
+
+    * six halvings, five at the ends where 0.7 mV is enough for the range
+    let trials = 6 - (index gt 3)
+    let trial = 0
+    while trial < trials
+      let middle_h = (low_h + high_h)/2
+      let middle_l = (low_l + high_l)/2
+      let history = -history
+      foreach step 1 2
+        if $step = 1
+          alter vamph dc=$&history
+          alter vampl dc=$&history
+        end
+        if $step = 2
+          alter vamph dc=$&middle_h
+          alter vampl dc=$&middle_l
+        end
+        let next = next + period
+        delete all
+        stop when time > $&next
+        resume
+      end
+
+      * the trial cycle began one period before this stop
+      let start = next - 2n - period
+      let redistribution = start + period/2
+      let decided = start + period - 0.35n
+      let pc_at = -1
+      let input_h = 1
+      let input_l = 1
+      let decision_h = -10
+      let decision_l = -10
+      let differential_h = v(yhp) - v(yhn)
+      let differential_l = v(ylp) - v(yln)
+      meas tran pc_at when v(pc)=$&half rise=1 td=$&redistribution
+      if pc_at < 0
+        echo "calibration: pc did not rise in the trial cycle"
+        quit 1
+      end
+      meas tran input_h find differential_h at=$&pc_at
+      meas tran input_l find differential_l at=$&pc_at
+      meas tran decision_h find v(qh) at=$&decided
+      meas tran decision_l find v(ql) at=$&decided
+      if (decision_h < -1) or (decision_l < -1) or (input_h > 0.5) or (input_l > 0.5)
+        echo "calibration: a trial measure failed at codes $&code_h and $&code_l"
+        quit 1
+      end
+      if found_both_h = 0
+        if decision_h > half
+          let high_h = middle_h
+          let input_above_h = input_h
+          let above_h = 1
+        else
+          let low_h = middle_h
+          let input_below_h = input_h
+          let below_h = 1
+        end
+      end
+      if found_both_l = 0
+        if decision_l > half
+          let high_l = middle_l
+          let input_above_l = input_l
+          let above_l = 1
+        else
+          let low_l = middle_l
+          let input_below_l = input_l
+          let below_l = 1
+        end
+      end
+      let trial = trial + 1
+    end
+
+    * A trip is written only when both decisions were seen, so a window that missed it leaves a gap.
+    if (found_both_h = 0) and (above_h * below_h > 0)
+      let trips_h[index] = (input_above_h + input_below_h)/2
+      let trip_h = trips_h[index]
+      echo "high $&code_h $&trip_h" >> trips.dat
+      let found_both_h = 1
+    end
+    if (found_both_l = 0) and (above_l * below_l > 0)
+      let trips_l[index] = (input_above_l + input_below_l)/2
+      let trip_l = trips_l[index]
+      echo "low $&code_l $&trip_l" >> trips.dat
+      let found_both_l = 1
+    end
+    let attempt = attempt + 1 + (found_both_h * found_both_l)
+    let reach_h = 2*reach_h
+    let reach_l = 2*reach_l
+  end
+  if found_both_h = 0
+    echo "calibration: comparator high missed its window twice at code $&code_h"
+  end
+  if found_both_l = 0
+    echo "calibration: comparator low missed its window twice at code $&code_l"
+  end
+  if index = 1
+    let slope_h = (trips_h[1] - trips_h[0])/(codes_h[1] - codes_h[0])
+    let slope_l = (trips_l[1] - trips_l[0])/(codes_l[1] - codes_l[0])
+  end
+  let index = index + 1
 end
 
-* FIGURES
-* worse of the two comparators, smaller range of the four ends
-let trips_h = vector(4)
-let trips_l = vector(4)
-let trips_h[0] = $trips_h[1]
-let trips_h[1] = $trips_h[2]
-let trips_h[2] = $trips_h[3]
-let trips_h[3] = $trips_h[4]
-let trips_l[0] = $trips_l[1]
-let trips_l[1] = $trips_l[2]
-let trips_l[2] = $trips_l[3]
-let trips_l[3] = $trips_l[4]
-let raw_h = abs(trips_h[0])
-let raw_l = abs(trips_l[0])
-let raw_offset_mv = 1e3*raw_h
-if raw_l > raw_h
-  let raw_offset_mv = 1e3*raw_l
-end
-let residual_h = abs(trips_h[1])
-let residual_l = abs(trips_l[1])
-let residual_offset_mv = 1e3*residual_h
-if residual_l > residual_h
-  let residual_offset_mv = 1e3*residual_l
-end
-let step_h = abs(trips_h[3] - trips_h[2])/31
-let step_l = abs(trips_l[3] - trips_l[2])/31
-let trim_step_mv = 1e3*step_h
-if step_l > step_h
-  let trim_step_mv = 1e3*step_l
-end
-let spans = vector(4)
-let spans[0] = abs(trips_h[2] - trips_h[0])
-let spans[1] = abs(trips_h[3] - trips_h[0])
-let spans[2] = abs(trips_l[2] - trips_l[0])
-let spans[3] = abs(trips_l[3] - trips_l[0])
-let trim_range_mv = 1e3*vecmin(spans)
-print trips_h
-print trips_l
-print raw_offset_mv
-print residual_offset_mv
-print trim_step_mv
-print trim_range_mv
+* written on the simulator's own time points, because the run stopped before its nominal end
+wrdata calibration.dat v(p1) v(rst_n) v(cal_done) v(qh) v(ql) v(vdd)
 .endc
 .end

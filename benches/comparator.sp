@@ -26,7 +26,7 @@ vb2 b2 0 {vdd*(floor(code/4)-2*floor(code/8))}
 vb1 b1 0 {vdd*(floor(code/2)-2*floor(code/4))}
 vb0 b0 0 {vdd*(code-2*floor(code/2))}
 
-xq yhp yhn ylp yln pc cal b4 b3 b2 b1 b0 b4 b3 b2 b1 b0 vcm qh ql vdd 0 quantizer
+xq yhp yhn ylp yln pc b4 b3 b2 b1 b0 b4 b3 b2 b1 b0 qh ql vdd 0 quantizer
 
 * LOGIC INPUT LOADS
 xcqh qh 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2

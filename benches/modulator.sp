@@ -34,20 +34,18 @@ rrst rst_source rst_n 50
 
 xmod vinp vinn clk rst_n refp refn vcm ibias vdd 0 code1 code0 cal_done modulator
 
-.option method=gear
+.option method=trap klu
 .tran 0.1n {stop} 0 1n
 .control
 set wr_singlescale
 set wr_vecnames
+* Only what the post script reads is kept, which holds memory to a few hundred MB.
+save v(vin_level) v(vdd) v(xmod.p1) v(xmod.p2) v(xmod.p2d) v(xmod.qh) v(xmod.ql) v(xmod.xdac.upq) v(xmod.xdac.dnq) v(code1) v(code0) v(cal_done) v(rst_n) v(xmod.sum1p) v(xmod.sum1n) v(xmod.vcmi) i(vsupply)
 run
-meas tran done_at when v(cal_done)=0.9 rise=1
-let start = done_at + 32*31.25e-9
-let finish = start + 256*31.25e-9
-meas tran supply_current avg i(vsupply) from=$&start to=$&finish
-meas tran supply_level avg v(vdd) from=$&start to=$&finish
-let power_mw = -supply_current*supply_level*1e3
-print power_mw
-linearize v(vin_level) v(vdd) v(xmod.p1) v(xmod.p2) v(xmod.p2d) v(xmod.qh) v(xmod.ql) v(xmod.xdac.upq) v(xmod.xdac.dnq) v(code1) v(code0) v(cal_done) v(rst_n)
-wrdata modulator.dat v(vin_level) v(vdd) v(xmod.p1) v(xmod.p2) v(xmod.p2d) v(xmod.qh) v(xmod.ql) v(xmod.xdac.upq) v(xmod.xdac.dnq) v(code1) v(code0) v(cal_done) v(rst_n)
+* The supply energy is integrated on the simulator's own time points, so short clock-edge spikes are not lost.
+let supply_energy = integ(-i(vsupply)*v(vdd))
+let summing_cm = (v(xmod.sum1p) + v(xmod.sum1n))/2 - v(xmod.vcmi)
+linearize v(vin_level) v(vdd) v(xmod.p1) v(xmod.p2) v(xmod.p2d) v(xmod.qh) v(xmod.ql) v(xmod.xdac.upq) v(xmod.xdac.dnq) v(code1) v(code0) v(cal_done) v(rst_n) summing_cm supply_energy
+wrdata modulator.dat v(vin_level) v(vdd) v(xmod.p1) v(xmod.p2) v(xmod.p2d) v(xmod.qh) v(xmod.ql) v(xmod.xdac.upq) v(xmod.xdac.dnq) v(code1) v(code0) v(cal_done) v(rst_n) summing_cm supply_energy
 .endc
 .end

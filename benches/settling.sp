@@ -45,7 +45,7 @@ rup up_source up 50
 xint1 vinp vinn sum1p sum1n x1p x1n vcm vcmi vbp vbpc vbn vbnc p1 p1d p2 p2d rst vdd 0 integrator1
 xdac up dn p1 p1d p2 p2d refp refn vcm vcmi sum1p sum1n vdd 0 dac
 xint2 x1p x1n x2p x2n vcm vcmi vbp vbpc vbn vbnc p1 p1d p2 p2d rst vdd 0 integrator2
-xadder vinp vinn x1p x1n x2p x2n up dn refp refn vcm p1 p1d p2 p2d yhp yhn ylp yln vdd 0 adder
+xadder vinp vinn x1p x1n x2p x2n up dn refp refn vcm p1 p1d p2 p2d yhp yhn ylp yln 0 vdd 0 adder
 
 .option method=gear
 .tran 0.1n {start + 70*period}

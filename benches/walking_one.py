@@ -8,7 +8,7 @@ sys.path.insert(0, str(ROOT))
 
 import numpy as np
 
-from baceld import bitstream
+from baceld import measure
 
 PERIOD = 31.25e-9
 VDD = 1.8
@@ -102,7 +102,7 @@ wrdata walking_one.dat {" ".join(OUTPUTS)}
     if run.returncode != 0:
         sys.exit(f"ngspice failed, see {folder / 'walking_one.log'}")
 
-    record = bitstream.read_record(folder / "walking_one.dat", ["time"] + OUTPUTS)
+    record = measure.read_record(folder / "walking_one.dat", ["time"] + OUTPUTS)
     mismatched = 0
     for time, values in checks:
         seen = [int(np.interp(time, record["time"], record[name]) > VDD / 2) for name in OUTPUTS]
@@ -114,5 +114,5 @@ wrdata walking_one.dat {" ".join(OUTPUTS)}
 if __name__ == "__main__":
     try:
         main()
-    except bitstream.RecordError as error:
+    except measure.RecordError as error:
         sys.exit(str(error))

@@ -308,18 +308,28 @@ C {lab_pin.sym} 1820 2910 0 1 {name=l221 lab=ln}
 C {lab_pin.sym} 1780 2880 0 0 {name=l222 lab=selzb}
 C {lab_pin.sym} 1820 2850 0 1 {name=l223 lab=vcm}
 C {lab_pin.sym} 1820 2880 0 1 {name=l224 lab=vdd}
-T {LEFT PLATE SHORT IN PHASE 2} -60 3150 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 3280 0 0 {name=MSN L=0.15 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {LEFT PLATES TO VCM IN PHASE 2} -60 3150 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 3280 0 0 {name=MSN L=0.15 W=32 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 3250 0 1 {name=l225 lab=lp}
 C {lab_pin.sym} -20 3280 0 0 {name=l226 lab=p2d}
-C {lab_pin.sym} 20 3310 0 1 {name=l227 lab=ln}
+C {lab_pin.sym} 20 3310 0 1 {name=l227 lab=vcm}
 C {lab_pin.sym} 20 3280 0 1 {name=l228 lab=vss}
-T {both plates near 0.9 V} 70 3220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 360 3280 0 0 {name=MSP L=0.35 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {about 170 Ohm a side at slow_hot, inside the phase-2 settling loop} 70 3220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 360 3280 0 0 {name=MSP L=0.35 W=80 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 380 3310 0 1 {name=l229 lab=lp}
 C {lab_pin.sym} 340 3280 0 0 {name=l230 lab=p2db}
-C {lab_pin.sym} 380 3250 0 1 {name=l231 lab=ln}
+C {lab_pin.sym} 380 3250 0 1 {name=l231 lab=vcm}
 C {lab_pin.sym} 380 3280 0 1 {name=l232 lab=vdd}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 720 3280 0 0 {name=MSN2 L=0.15 W=32 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 740 3250 0 1 {name=l275 lab=ln}
+C {lab_pin.sym} 700 3280 0 0 {name=l276 lab=p2d}
+C {lab_pin.sym} 740 3310 0 1 {name=l277 lab=vcm}
+C {lab_pin.sym} 740 3280 0 1 {name=l278 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1080 3280 0 0 {name=MSP2 L=0.35 W=80 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1100 3310 0 1 {name=l279 lab=ln}
+C {lab_pin.sym} 1060 3280 0 0 {name=l280 lab=p2db}
+C {lab_pin.sym} 1100 3250 0 1 {name=l281 lab=vcm}
+C {lab_pin.sym} 1100 3280 0 1 {name=l282 lab=vdd}
 T {CAPACITORS AND RIGHT PLATES} -60 3550 0 0 0.4 0.4 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 3680 0 0 {name=C1 model=cap_mim_m3_1 W=22.21 L=22.21 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 3650 0 1 {name=l233 lab=rp}

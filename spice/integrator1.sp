@@ -1,12 +1,26 @@
 * First integrator: Cs1 = 1 pF, Ci1 = 2 pF per side (k1 = 0.5), DAC charge enters at the summing nodes
 .subckt integrator1 vinp vinn sump sumn outp outn vcm vcmi vbp vbpc vbn vbnc p1 p1d p2 p2d rst vdd vss
+xnetwork vinp vinn sump sumn outp outn vcm vcmi p1 p1d p2 p2d rst vdd vss integrator1_network
+* P-side charge lands on inn, so outp follows vinp
+xota sumn sump outp outn vcm vbp vbpc vbn vbnc p1 p2 vdd vss ota
+.ends integrator1
+
+* Switches and capacitors around OTA1, kept apart so that the stability bench can open the loop at the OTA output.
+.subckt integrator1_network vinp vinn sump sumn outp outn vcm vcmi p1 p1d p2 p2d rst vdd vss
 
 * INPUT SAMPLING
 * bootstrapped, input is 0.9 V +- 0.25 V
 xsample_p vinp leftp p1d vdd vss bootsw
 xsample_n vinn leftn p1d vdd vss bootsw
-* left plates shorted, only differential charge moves
-xshort leftp leftn p2d vdd vss tgate
+
+* LEFT PLATES TO VCM
+* Each plate returns to vcm in phase 2, so every cycle Cs1 pulls the summing-node common mode back to vcmi.
+* Two gates a side keep each path near 170 Ohm at slow_hot (one gate is 344 Ohm), because it sits in the
+* phase-2 settling loop. Both sides meet vcm at the one port.
+xleft_p1 leftp vcm p2d vdd vss tgate
+xleft_p2 leftp vcm p2d vdd vss tgate
+xleft_n1 leftn vcm p2d vdd vss tgate
+xleft_n2 leftn vcm p2d vdd vss tgate
 
 * 1 pF each side, 22.2 um square
 xcs_p leftp rightp sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 mf=1 m=1
@@ -33,13 +47,9 @@ xreset_sd sump rst sumn vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0
 xreset_op outp vcm rst vdd vss tgate
 xreset_on outn vcm rst vdd vss tgate
 
-* AMPLIFIER
-* P-side charge lands on inn, so outp follows vinp
-xota sumn sump outp outn vcm vbp vbpc vbn vbnc p1 p2 vdd vss ota
-
 * estimated wire loads
 cw_sump sump vss 10f
 cw_sumn sumn vss 10f
 cw_outp outp vss 15f
 cw_outn outn vss 15f
-.ends integrator1
+.ends integrator1_network

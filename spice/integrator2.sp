@@ -1,10 +1,18 @@
 * Second integrator: Cs2 = 0.2 pF, Ci2 = 0.5 pF per side, so x2' = 0.2 x2 with k1 = 0.5
 .subckt integrator2 inp inn outp outn vcm vcmi vbp vbpc vbn vbnc p1 p1d p2 p2d rst vdd vss
+xnetwork inp inn sump sumn outp outn vcm vcmi p1 p1d p2 p2d rst vdd vss integrator2_network
+xota sumn sump outp outn vcm vbp vbpc vbn vbnc p1 p2 vdd vss ota
+.ends integrator2
+
+.subckt integrator2_network inp inn sump sumn outp outn vcm vcmi p1 p1d p2 p2d rst vdd vss
 
 * INPUT SAMPLING
 xsample_p inp leftp p1d vdd vss tgate
 xsample_n inn leftn p1d vdd vss tgate
-xshort leftp leftn p2d vdd vss tgate
+
+* LEFT PLATES TO VCM
+xleft_p leftp vcm p2d vdd vss tgate
+xleft_n leftn vcm p2d vdd vss tgate
 
 * 0.2 pF each side
 xcs_p leftp rightp sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 mf=1 m=1
@@ -29,12 +37,9 @@ xreset_sd sump rst sumn vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0
 xreset_op outp vcm rst vdd vss tgate
 xreset_on outn vcm rst vdd vss tgate
 
-* AMPLIFIER
-xota sumn sump outp outn vcm vbp vbpc vbn vbnc p1 p2 vdd vss ota
-
 * estimated wire loads
 cw_sump sump vss 5f
 cw_sumn sumn vss 5f
 cw_outp outp vss 10f
 cw_outn outn vss 10f
-.ends integrator2
+.ends integrator2_network

@@ -17,8 +17,8 @@ xint2 x1p x1n x2p x2n vcm vcmi vbp vbpc vbn vbnc p1 p1d p2 p2d cal vdd vss integ
 
 * ADDER AND QUANTIZER
 * The kf branch takes the same up and dn as the DAC, a clock after the decision.
-xadder vinp vinn x1p x1n x2p x2n up dn refp refn vcm p1 p1d p2 p2d yhp yhn ylp yln vdd vss adder
-xquant yhp yhn ylp yln pc cal trimh4 trimh3 trimh2 trimh1 trimh0 triml4 triml3 triml2 triml1 triml0 vcm qh ql vdd vss quantizer
+xadder vinp vinn x1p x1n x2p x2n up dn refp refn vcm p1 p1d p2 p2d yhp yhn ylp yln cal vdd vss adder
+xquant yhp yhn ylp yln pc trimh4 trimh3 trimh2 trimh1 trimh0 triml4 triml3 triml2 triml1 triml0 qh ql vdd vss quantizer
 
 * LOGIC
 * Clocked by p1, so up and dn move only at the start of phase 1.
