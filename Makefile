@@ -3,13 +3,15 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 RTL := rtl/baceld_logic.sv rtl/baceld_logic_cosim.sv
 COSIM := build/cosim/baceld_logic_cosim.so
 CONFIG := signoff/baceld.toml
+CONFIGS := signoff/baceld.toml signoff/quantizer.toml
+GDS := build/layout/quantizer.gds
 CORNERS := tt,slow_cold,slow_hot,fast_cold
 XSCHEM := xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 VIN ?= 0.5
 
-.PHONY: all netlist cosim setup typical corners cal-mc test check signoff clean
+.PHONY: all netlist cosim setup typical corners cal-mc test check signoff layout crossings clean
 
-all: netlist cosim
+all: netlist cosim $(GDS)
 
 # BUILD
 netlist: $(NETLISTS)
@@ -51,10 +53,28 @@ cal-mc: all
 test:
 	python3 -m pytest -q tests
 
+# Every configuration is run whole, each ending on its own verdict line.
 signoff: all
-	signoff run $(CONFIG)
+	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 check: setup all test signoff
+
+# Each block's shortest bench at the crossings of supply, temperature, process and passives, outside CI.
+crossings: all
+	python3 crossings/run.py
+
+# LAYOUT
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: all
+	signoff run signoff/quantizer.toml
+
+# Magic exits 0 even when the script stops on an error, so the area line that ends the log is checked.
+$(GDS): layout/quantizer.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	$(MAGIC) layout/quantizer.tcl > build/layout/magic.log 2>&1 || (tail -20 build/layout/magic.log; false)
+	@grep -q "^quantizer .* um2" build/layout/magic.log || (tail -20 build/layout/magic.log; false)
 
 clean:
 	rm -rf build

@@ -13,28 +13,21 @@ vrst rst_n 0 pwl(0 0 {release} 0 {release + 200p} {vdd})
 xclock clk p1 p1d p2 p2d pc vdd 0 clockgen
 
 * ADDER OUTPUT
-* A copy of one adder copy's output side: the phase-1 reset of each right plate and the 0.36 pF that
-* the branches present to it. The left plates step in phase 2 as the real branches do at charge
-* redistribution, by an amount set per cycle below, and stand still during the search as the adder's do.
-xp1b p1b p1 vdd 0 inverter
-xhp yhp hp p1 p1b vcm vdd 0 adder_output
-xhn yhn hn p1 p1b vcm vdd 0 adder_output
-xlp ylp lp p1 p1b vcm vdd 0 adder_output
-xln yln ln p1 p1b vcm vdd 0 adder_output
-
-* LEFT-PLATE STEPS
-* The left plates follow p2d, so each cycle's step is taken at charge redistribution as in the adder.
-* The step sources and the mode are changed only at stops inside phase 1.
+* A falling left plate pulls its right plate down at the phase-2 short, so the source on the yhp side
+* carries minus half the step. The steps are changed only at stops inside phase 1, before p1d samples them.
+.include $ROOT/benches/adder_output.sp
+xhigh yhp yhn hp_source hn_source p1 p1d p2d vcm vdd 0 adder_output
+xlow ylp yln lp_source ln_source p1 p1d p2d vcm vdd 0 adder_output
 vamph amph 0 dc 0
 vampl ampl 0 dc 0
-bhp hp_source 0 v = 0.9 + 0.5*v(amph)*v(p2d)/{vdd}
-bhn hn_source 0 v = 0.9 - 0.5*v(amph)*v(p2d)/{vdd}
-blp lp_source 0 v = 0.9 + 0.5*v(ampl)*v(p2d)/{vdd}
-bln ln_source 0 v = 0.9 - 0.5*v(ampl)*v(p2d)/{vdd}
-rhp hp_source hp 100
-rhn hn_source hn 100
-rlp lp_source lp 100
-rln ln_source ln 100
+bhp hp_ideal 0 v = 0.9 - 0.5*v(amph)
+bhn hn_ideal 0 v = 0.9 + 0.5*v(amph)
+blp lp_ideal 0 v = 0.9 - 0.5*v(ampl)
+bln ln_ideal 0 v = 0.9 + 0.5*v(ampl)
+rhp hp_ideal hp_source 100
+rhn hn_ideal hn_source 100
+rlp lp_ideal lp_source 100
+rln ln_ideal ln_source 100
 
 xquant yhp yhn ylp yln pc trimh4 trimh3 trimh2 trimh1 trimh0 triml4 triml3 triml2 triml1 triml0 qh ql vdd 0 quantizer
 
@@ -72,17 +65,6 @@ bl2 triml2 0 v = v(mode) > 0.5 ? v(bench_l2) : v(logic_l2)
 bl1 triml1 0 v = v(mode) > 0.5 ? v(bench_l1) : v(logic_l1)
 bl0 triml0 0 v = v(mode) > 0.5 ? v(bench_l0) : v(logic_l0)
 
-.subckt inverter out in vdd vss
-xn out in vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 mult=1 m=1
-xp out in vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.35 nrs=0.35 sa=0 sb=0 sd=0 mult=1 m=1
-.ends inverter
-
-* the adder's right-plate reset, sized as in the adder, with its 0.36 pF
-.subckt adder_output right left p1 p1b vcm vdd vss
-xrn right p1 vcm vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
-xrp right p1b vcm vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.048 nrs=0.048 sa=0 sb=0 sd=0 mult=1 m=1
-xc left right sky130_fd_pr__cap_mim_m3_1 w=13.3 l=13.3 mf=1 m=1
-.ends adder_output
 
 .option method=gear
 .control
@@ -120,9 +102,9 @@ echo "" > trips.dat
 * Codes in order: the one found, the next one up, the major carry (16 and 15), then the ends. The first
 * window reaches 3 mV either side of zero, the next is centred one typical step up, and the rest are centred
 * where the slope between the first two puts them, reaching 3 mV plus 30 % of the distance. A window that
-* missed its trip point is tried once more at twice the reach. Each trial follows a decision of the sign
-* opposite to the one before the last trial, so the comparators always carry a history of both signs, as
-* in operation. With residual_only set, only the code found is measured.
+* missed its trip point is tried once more at twice the reach. Every window opens with two decisions of
+* opposite sign, and the trials themselves fall on both sides, so each trial follows decisions of both
+* signs as in operation. With residual_only set, only the code found is measured.
 alter vmode dc=1
 let codes_h = vector(6)
 let codes_l = vector(6)
@@ -198,27 +180,29 @@ while index < code_count
     let input_above_l = 0
     let input_below_l = 0
 
-    * six halvings, five at the ends where 0.7 mV is enough for the range
-    let trials = 6 - (index gt 3)
+    * two decisions of opposite sign after the code change
+    foreach sign 1 -1
+      let level = $sign*history
+      alter vamph dc=$&level
+      alter vampl dc=$&level
+      let next = next + period
+      delete all
+      stop when time > $&next
+      resume
+    end
+
+    * five halvings, 0.2 mV near the code found and about 0.5 mV at the ends
+    let trials = 5
     let trial = 0
     while trial < trials
       let middle_h = (low_h + high_h)/2
       let middle_l = (low_l + high_l)/2
-      let history = -history
-      foreach step 1 2
-        if $step = 1
-          alter vamph dc=$&history
-          alter vampl dc=$&history
-        end
-        if $step = 2
-          alter vamph dc=$&middle_h
-          alter vampl dc=$&middle_l
-        end
-        let next = next + period
-        delete all
-        stop when time > $&next
-        resume
-      end
+      alter vamph dc=$&middle_h
+      alter vampl dc=$&middle_l
+      let next = next + period
+      delete all
+      stop when time > $&next
+      resume
 
       * the trial cycle began one period before this stop
       let start = next - 2n - period
@@ -236,8 +220,12 @@ while index < code_count
         echo "calibration: pc did not rise in the trial cycle"
         quit 1
       end
-      meas tran input_h find differential_h at=$&pc_at
-      meas tran input_l find differential_l at=$&pc_at
+
+      * The input is read 0.5 ns ahead of the pc edge, because the inputs float in phase 2 and the first
+      * kickback of the input pair, which starts below half swing of pc, would be read as input.
+      let sensed_at = pc_at - 0.5n
+      meas tran input_h find differential_h at=$&sensed_at
+      meas tran input_l find differential_l at=$&sensed_at
       meas tran decision_h find v(qh) at=$&decided
       meas tran decision_l find v(ql) at=$&decided
       if (decision_h < -1) or (decision_l < -1) or (input_h > 0.5) or (input_l > 0.5)

@@ -67,6 +67,7 @@ def main():
         residual.append(points[code])
         if 16 in points:
             raw.append(points[16])
+            print(f"raw_{name}_mv = {points[16] * 1e3:.4f}")
         if all(point in points for point in (15, 16, neighbour)):
             step.append(measure.largest_local_step(points, [15, min(code, neighbour)]))
         if all(point in points for point in (0, 16, 31)):

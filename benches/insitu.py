@@ -8,8 +8,10 @@ sys.path.insert(0, str(ROOT))
 
 from baceld import measure
 
-# Each mismatch sample takes the next input level, so three samples cover all three.
+# Each mismatch sample takes the next input level, and each corner starts one level further on, so two
+# samples a corner cover all three levels across the corners.
 INPUTS = (0.5, 0.0, -0.5)      # full-scale units
+CORNERS = ("tt", "slow_cold", "slow_hot", "fast_cold")
 
 # The quantizer is the first instance of both decks, so its devices take the same mismatch draws
 # from the same seed in each.
@@ -44,23 +46,10 @@ alogic_out [lcal_done lcal lth4 lth3 lth2 lth1 lth0 ltl4 ltl3 ltl2 ltl1 ltl0 ldn
 
 ALONE = """
 * ADDER OUTPUT COPY
-* The adder's right-plate reset with its 0.36 pF a side, left plates at vcm.
-xp1b p1b p1 vdd 0 inverter
-xhp yhp vcm p1 p1b vcm vdd 0 adder_output
-xhn yhn vcm p1 p1b vcm vdd 0 adder_output
-xlp ylp vcm p1 p1b vcm vdd 0 adder_output
-xln yln vcm p1 p1b vcm vdd 0 adder_output
-
-.subckt inverter out in vdd vss
-xn out in vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 mult=1 m=1
-xp out in vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.35 nrs=0.35 sa=0 sb=0 sd=0 mult=1 m=1
-.ends inverter
-
-.subckt adder_output right left p1 p1b vcm vdd vss
-xrn right p1 vcm vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
-xrp right p1b vcm vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.048 nrs=0.048 sa=0 sb=0 sd=0 mult=1 m=1
-xc left right sky130_fd_pr__cap_mim_m3_1 w=13.3 l=13.3 mf=1 m=1
-.ends adder_output
+* The adder's output side with its left plates sampling vcm, as the calibration bench has it.
+.include ROOT/benches/adder_output.sp
+xhigh yhp yhn vcm vcm p1 p1d p2d vcm vdd 0 adder_output
+xlow ylp yln vcm vcm p1 p1d p2d vcm vdd 0 adder_output
 """
 
 IN_SITU = """
@@ -119,8 +108,9 @@ def deck(title, body, searches):
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     control = "".join(searches)
-    return (f"{title}\n.include {header}\n.include {netlist}\n{QUANTIZER}{FRONT.replace('ROOT', str(ROOT))}{body}"
-            f".option method=trap klu\n.control\nset num_threads=1\n{control}.endc\n.end\n")
+    text = (f"{title}\n.include {header}\n.include {netlist}\n{QUANTIZER}{FRONT}{body}"
+            f".option method=gear\n.control\nset num_threads=1\n{control}.endc\n.end\n")
+    return text.replace("ROOT", str(ROOT))
 
 
 def run(folder, name, text):
@@ -154,7 +144,9 @@ def main():
     codes_file = folder / "codes.dat"
     codes_file.unlink(missing_ok=True)
 
-    level = INPUTS[(int(os.environ.get("SIGNOFF_SEED", "1")) - 1) % len(INPUTS)]
+    corner = os.environ.get("SIGNOFF_CORNER", "tt")
+    offset = CORNERS.index(corner) if corner in CORNERS else 0
+    level = INPUTS[(int(os.environ.get("SIGNOFF_SEED", "1")) - 1 + offset) % len(INPUTS)]
 
     run(folder, "alone", deck("quantizer alone, calibration search", ALONE,
                               [SEARCH.replace("{half}", f"{half}").replace("{label}", "alone")]))

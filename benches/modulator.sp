@@ -34,7 +34,9 @@ rrst rst_source rst_n 50
 
 xmod vinp vinn clk rst_n refp refn vcm ibias vdd 0 code1 code0 cal_done modulator
 
-.option method=trap klu
+* The co-simulated logic would make ngspice cut trtol to 1, which makes the run up to twice as long. With xtrtol = 7 the
+* bitstream mean moved by 0.006 % FS and power by 0.01 % at tt and at slow_hot against trtol = 1.
+.option method=trap klu xtrtol=7
 .tran 0.1n {stop} 0 1n
 .control
 set wr_singlescale

@@ -51,11 +51,11 @@ C {lab_pin.sym} 1020 -530 0 1 {name=l23 lab=vdd}
 C {lab_pin.sym} 1020 -500 0 1 {name=l24 lab=vdd}
 T {10 uA into vbnc} 1060 -510 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 -500 0 0 {name=MP4 L=1 W=18.0 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1320 -470 0 1 {name=l25 lab=vcmi}
+C {lab_pin.sym} 1320 -470 0 1 {name=l25 lab=srep}
 C {lab_pin.sym} 1280 -500 0 0 {name=l26 lab=vbp}
 C {lab_pin.sym} 1320 -530 0 1 {name=l27 lab=vdd}
 C {lab_pin.sym} 1320 -500 0 1 {name=l28 lab=vdd}
-T {10 uA into the vcmi resistor} 1360 -510 0 0 0.2 0.2 {}
+T {10 uA into the replica} 1360 -510 0 0 0.2 0.2 {}
 T {PMOS CASCODE GATE} 400 -420 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -500 0 0 {name=MP5 L=1 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 -470 0 1 {name=l29 lab=psrc}
@@ -63,7 +63,7 @@ C {lab_pin.sym} 380 -500 0 0 {name=l30 lab=vbpc}
 C {lab_pin.sym} 420 -530 0 1 {name=l31 lab=vdd}
 C {lab_pin.sym} 420 -500 0 1 {name=l32 lab=vdd}
 T {triode, leaves about 0.22 V across the load sources} 460 -510 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -380 0 0 {name=MP6 L=1 W=22 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -380 0 0 {name=MP6 L=1 W=31.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 -350 0 1 {name=l33 lab=vbpc}
 C {lab_pin.sym} 380 -380 0 0 {name=l34 lab=vbpc}
 C {lab_pin.sym} 420 -410 0 1 {name=l35 lab=psrc}
@@ -76,24 +76,76 @@ C {lab_pin.sym} 680 -200 0 0 {name=l38 lab=vbn}
 C {lab_pin.sym} 720 -170 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} 720 -200 0 1 {name=l40 lab=vss}
 T {sink density at 10 uA} 760 -210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 -80 0 0 {name=MN5 L=2.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 -80 0 0 {name=MN5 L=2.5 W=1.45 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 -110 0 1 {name=l41 lab=nsrc}
 C {lab_pin.sym} 980 -80 0 0 {name=l42 lab=vbnc}
 C {lab_pin.sym} 1020 -50 0 1 {name=l43 lab=vss}
 C {lab_pin.sym} 1020 -80 0 1 {name=l44 lab=vss}
-T {triode, sets the fold nodes near 0.3 V} 1060 -90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 -200 0 0 {name=MN6 L=0.6 W=2.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {triode, sets the fold nodes near 0.23 V} 1060 -90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 -200 0 0 {name=MN6 L=1 W=4.34 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 -230 0 1 {name=l45 lab=vbnc}
 C {lab_pin.sym} 980 -200 0 0 {name=l46 lab=vbnc}
 C {lab_pin.sym} 1020 -170 0 1 {name=l47 lab=nsrc}
 C {lab_pin.sym} 1020 -200 0 1 {name=l48 lab=vss}
 T {cascode density at 10 uA} 1060 -210 0 0 0.2 0.2 {}
-T {INPUT COMMON MODE} 1300 -320 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 1300 -200 0 0 {name=R1 L=52 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {lab_pin.sym} 1300 -230 0 1 {name=l49 lab=vcmi}
-C {lab_pin.sym} 1300 -170 0 1 {name=l50 lab=vss}
-C {lab_pin.sym} 1280 -200 0 0 {name=l51 lab=vss}
-T {about 25 kOhm for 0.25 V} 1360 -210 0 0 0.2 0.2 {}
+T {INPUT COMMON MODE} 1300 -400 0 0 0.3 0.3 {}
+T {The pair keeps vcmi + |Vth| - Vfold above saturation, so vcmi is a replica fold node plus the margin on MN13, less the gate-source voltage of an lvt device at the density of the pair.} 1300 -360 0 0 0.2 0.2 {}
+T {MN13 is an lvt diode near weak inversion, so the margin falls about 0.5 mV/K. The pair threshold moves 0.26 V from slow_cold to slow_hot, and a fixed margin would put vcmi} 1300 -340 0 0 0.2 0.2 {}
+T {under 0.1 V at slow_cold or over 0.32 V at slow_hot, where the virtual-ground switches slow the settling.} 1300 -320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1280 -200 0 0 {name=MN13 L=1 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1300 -230 0 1 {name=l201 lab=srep}
+C {lab_pin.sym} 1260 -200 0 0 {name=l202 lab=srep}
+C {lab_pin.sym} 1300 -170 0 1 {name=l203 lab=frep}
+C {lab_pin.sym} 1300 -200 0 1 {name=l204 lab=vss}
+T {0.55 V at tt, 0.60 V at slow_cold, 0.54 V at slow_hot} 1120 -150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 -200 0 0 {name=MN7 L=1 W=1.66 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 -230 0 1 {name=l104 lab=vdd}
+C {lab_pin.sym} 1480 -200 0 0 {name=l105 lab=vbnc}
+C {lab_pin.sym} 1520 -170 0 1 {name=l106 lab=frep}
+C {lab_pin.sym} 1520 -200 0 1 {name=l107 lab=vss}
+T {OTA cascode density} 1540 -240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 -80 0 0 {name=MN8 L=1 W=4.1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 -110 0 1 {name=l108 lab=frep}
+C {lab_pin.sym} 1480 -80 0 0 {name=l109 lab=vbn}
+C {lab_pin.sym} 1520 -50 0 1 {name=l110 lab=vss}
+C {lab_pin.sym} 1520 -80 0 1 {name=l111 lab=vss}
+T {MN13 current plus the cascode current} 1540 -40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 -200 0 0 {name=MP7 L=0.5 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1820 -170 0 1 {name=l112 lab=qref}
+C {lab_pin.sym} 1780 -200 0 0 {name=l113 lab=qref}
+C {lab_pin.sym} 1820 -230 0 1 {name=l114 lab=srep}
+C {lab_pin.sym} 1820 -200 0 1 {name=l115 lab=srep}
+T {input pair density, body at the source} 1840 -240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 -80 0 0 {name=MN9 L=1 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 -110 0 1 {name=l116 lab=qref}
+C {lab_pin.sym} 1780 -80 0 0 {name=l117 lab=vbn}
+C {lab_pin.sym} 1820 -50 0 1 {name=l118 lab=vss}
+C {lab_pin.sym} 1820 -80 0 1 {name=l119 lab=vss}
+T {MP7 and MN10 currents} 1840 -40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 -500 0 0 {name=MP8 L=1 W=2.25 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 -470 0 1 {name=l120 lab=ybuf}
+C {lab_pin.sym} 2080 -500 0 0 {name=l121 lab=vbp}
+C {lab_pin.sym} 2120 -530 0 1 {name=l122 lab=vdd}
+C {lab_pin.sym} 2120 -500 0 1 {name=l123 lab=vdd}
+T {1.7 uA into the level shift} 2160 -510 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 -200 0 0 {name=MN10 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 -230 0 1 {name=l124 lab=ybuf}
+C {lab_pin.sym} 2080 -200 0 0 {name=l125 lab=ybuf}
+C {lab_pin.sym} 2120 -170 0 1 {name=l126 lab=qref}
+C {lab_pin.sym} 2120 -200 0 1 {name=l127 lab=vss}
+T {level shift, matched to MN11} 2140 -240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 -200 0 0 {name=MN11 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2420 -230 0 1 {name=l128 lab=vdd}
+C {lab_pin.sym} 2380 -200 0 0 {name=l129 lab=ybuf}
+C {lab_pin.sym} 2420 -170 0 1 {name=l130 lab=vcmi}
+C {lab_pin.sym} 2420 -200 0 1 {name=l131 lab=vss}
+T {follower keeps vcmi low impedance} 2440 -240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 -80 0 0 {name=MN12 L=1 W=0.85 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2420 -110 0 1 {name=l132 lab=vcmi}
+C {lab_pin.sym} 2380 -80 0 0 {name=l133 lab=vbn}
+C {lab_pin.sym} 2420 -50 0 1 {name=l134 lab=vss}
+C {lab_pin.sym} 2420 -80 0 1 {name=l135 lab=vss}
+T {same current as MN10} 2440 -40 0 0 0.2 0.2 {}
 T {DECOUPLING} -200 0 0 0 0.3 0.3 {}
 T {vcmi takes the charge of the sampling capacitors every 31.25 ns, so it gets the largest capacitor.} -200 30 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -200 120 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
@@ -129,3 +181,17 @@ C {lab_pin.sym} 160 370 0 1 {name=l69 lab=vss}
 C {capa.sym} 280 340 0 0 {name=Cw5 m=1 value=30f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 280 310 0 1 {name=l70 lab=vcmi}
 C {lab_pin.sym} 280 370 0 1 {name=l71 lab=vss}
+
+C {capa.sym} 400 340 0 0 {name=Cw6 m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 400 310 0 1 {name=l136 lab=srep}
+C {lab_pin.sym} 400 370 0 1 {name=l137 lab=vss}
+C {capa.sym} 520 340 0 0 {name=Cw7 m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 520 310 0 1 {name=l138 lab=frep}
+C {lab_pin.sym} 520 370 0 1 {name=l139 lab=vss}
+C {capa.sym} 640 340 0 0 {name=Cw8 m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 640 310 0 1 {name=l140 lab=qref}
+C {lab_pin.sym} 640 370 0 1 {name=l141 lab=vss}
+C {capa.sym} 760 340 0 0 {name=Cw9 m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 760 310 0 1 {name=l142 lab=ybuf}
+C {lab_pin.sym} 760 370 0 1 {name=l143 lab=vss}
+

@@ -58,13 +58,13 @@ C {lab_pin.sym} 220 150 0 1 {name=l25 lab=foldp}
 C {lab_pin.sym} 180 180 0 0 {name=l26 lab=ctrl}
 C {lab_pin.sym} 220 210 0 1 {name=l27 lab=vss}
 C {lab_pin.sym} 220 180 0 1 {name=l28 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} -200 -100 0 0 {name=MN5 L=0.6 W=24 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -200 -100 0 0 {name=MN5 L=1 W=40 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -180 -130 0 1 {name=l29 lab=outn}
 C {lab_pin.sym} -220 -100 0 0 {name=l30 lab=vbnc}
 C {lab_pin.sym} -180 -70 0 1 {name=l31 lab=foldn}
 C {lab_pin.sym} -180 -100 0 1 {name=l32 lab=vss}
-T {short L keeps the fold pole high} -140 -110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 -100 0 0 {name=MN6 L=0.6 W=24 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {L 1 for gm ro at the 0.65 V end of the swing} -140 -110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -100 0 0 {name=MN6 L=1 W=40 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 -130 0 1 {name=l33 lab=outp}
 C {lab_pin.sym} 180 -100 0 0 {name=l34 lab=vbnc}
 C {lab_pin.sym} 220 -70 0 1 {name=l35 lab=foldp}
@@ -81,13 +81,13 @@ C {lab_pin.sym} 1020 -470 0 1 {name=l41 lab=srcp}
 C {lab_pin.sym} 980 -500 0 0 {name=l42 lab=vbp}
 C {lab_pin.sym} 1020 -530 0 1 {name=l43 lab=vdd}
 C {lab_pin.sym} 1020 -500 0 1 {name=l44 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -380 0 0 {name=MP9 L=1 W=210 nf=21 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -380 0 0 {name=MP9 L=1 W=300 nf=30 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 -350 0 1 {name=l45 lab=outn}
 C {lab_pin.sym} 580 -380 0 0 {name=l46 lab=vbpc}
 C {lab_pin.sym} 620 -410 0 1 {name=l47 lab=srcn}
 C {lab_pin.sym} 620 -380 0 1 {name=l48 lab=vdd}
-T {wide for 0.16 V vdsat, output reaches 1.15 V at 1.62 V} 660 -390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -380 0 0 {name=MP10 L=1 W=210 nf=21 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {wide for 0.14 V vdsat, output reaches 1.15 V at 1.62 V} 660 -390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -380 0 0 {name=MP10 L=1 W=300 nf=30 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1020 -350 0 1 {name=l49 lab=outp}
 C {lab_pin.sym} 980 -380 0 0 {name=l50 lab=vbpc}
 C {lab_pin.sym} 1020 -410 0 1 {name=l51 lab=srcp}

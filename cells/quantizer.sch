@@ -9,10 +9,8 @@ C {iopin.sym} -600 -380 0 0 {name=p2 lab=yhn}
 C {iopin.sym} -600 -360 0 0 {name=p3 lab=ylp}
 C {iopin.sym} -600 -340 0 0 {name=p4 lab=yln}
 C {iopin.sym} -600 -320 0 0 {name=p5 lab=pc}
-C {iopin.sym} -600 -300 0 0 {name=p6 lab=cal}
 C {iopin.sym} -600 -280 0 0 {name=p7 lab=trimh[4:0]}
 C {iopin.sym} -600 -260 0 0 {name=p8 lab=triml[4:0]}
-C {iopin.sym} -600 -240 0 0 {name=p9 lab=vcm}
 C {iopin.sym} -600 -220 0 0 {name=p10 lab=qh}
 C {iopin.sym} -600 -200 0 0 {name=p11 lab=ql}
 C {iopin.sym} -600 -180 0 0 {name=p12 lab=vdd}
@@ -78,40 +76,40 @@ C {lab_pin.sym} 1580 0 0 0 {name=l42 lab=pc}
 C {lab_pin.sym} 1620 -30 0 1 {name=l43 lab=vdd}
 C {lab_pin.sym} 1620 0 0 1 {name=l44 lab=vdd}
 T {TRIM (MOS varactors, cap off when a bit is high)} 1000 140 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 300 0 0 {name=M12 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 300 0 0 {name=M12 L=0.15 W=1.45 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 270 0 1 {name=l45 lab=trimh[0]}
 C {lab_pin.sym} 980 300 0 0 {name=l46 lab=hi_dn}
 C {lab_pin.sym} 1020 330 0 1 {name=l47 lab=trimh[0]}
 C {lab_pin.sym} 1020 300 0 1 {name=l48 lab=vss}
-T {minimum gate, about 1.8 mV a step} 1060 290 0 0 0.2 0.2 {}
+T {1.45 um unit, sized on the extracted layout for a 16 mV range at slow_cold and a step under 2 mV at slow_hot} 1060 290 0 0 0.2 0.2 {}
 T {bit k is the unit gate with mult = 2^k, so every unit has the same edge capacitance and the carry steps stay even} 1060 320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 500 0 0 {name=M13 L=0.15 W=0.42 nf=1 mult=15 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 500 0 0 {name=M13 L=0.15 W=1.45 nf=1 mult=15 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 470 0 1 {name=l49 lab=vss}
 C {lab_pin.sym} 980 500 0 0 {name=l50 lab=hi_dp}
 C {lab_pin.sym} 1020 530 0 1 {name=l51 lab=vss}
 C {lab_pin.sym} 1020 500 0 1 {name=l52 lab=vss}
 T {held at code 16} 1060 490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 300 0 0 {name=M14 L=0.15 W=0.42 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 300 0 0 {name=M14 L=0.15 W=1.45 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 270 0 1 {name=l53 lab=trimh[1]}
 C {lab_pin.sym} 1180 300 0 0 {name=l54 lab=hi_dn}
 C {lab_pin.sym} 1220 330 0 1 {name=l55 lab=trimh[1]}
 C {lab_pin.sym} 1220 300 0 1 {name=l56 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 300 0 0 {name=M18 L=0.15 W=0.42 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 300 0 0 {name=M18 L=0.15 W=1.45 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 270 0 1 {name=l69 lab=trimh[2]}
 C {lab_pin.sym} 1580 300 0 0 {name=l70 lab=hi_dn}
 C {lab_pin.sym} 1620 330 0 1 {name=l71 lab=trimh[2]}
 C {lab_pin.sym} 1620 300 0 1 {name=l72 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 300 0 0 {name=M26 L=0.15 W=0.42 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 300 0 0 {name=M26 L=0.15 W=1.45 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2420 270 0 1 {name=l101 lab=trimh[3]}
 C {lab_pin.sym} 2380 300 0 0 {name=l102 lab=hi_dn}
 C {lab_pin.sym} 2420 330 0 1 {name=l103 lab=trimh[3]}
 C {lab_pin.sym} 2420 300 0 1 {name=l104 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 4000 300 0 0 {name=M42 L=0.15 W=0.42 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4000 300 0 0 {name=M42 L=0.15 W=1.45 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4020 270 0 1 {name=l165 lab=trimh[4]}
 C {lab_pin.sym} 3980 300 0 0 {name=l166 lab=hi_dn}
 C {lab_pin.sym} 4020 330 0 1 {name=l167 lab=trimh[4]}
 C {lab_pin.sym} 4020 300 0 1 {name=l168 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 4000 500 0 0 {name=M43 L=0.15 W=0.42 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4000 500 0 0 {name=M43 L=0.15 W=1.45 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4020 470 0 1 {name=l169 lab=vdd}
 C {lab_pin.sym} 3980 500 0 0 {name=l170 lab=hi_dp}
 C {lab_pin.sym} 4020 530 0 1 {name=l171 lab=vdd}
@@ -177,29 +175,6 @@ C {lab_pin.sym} 8180 370 0 1 {name=l337 lab=hi_qb}
 C {lab_pin.sym} 8140 400 0 0 {name=l338 lab=qh}
 C {lab_pin.sym} 8180 430 0 1 {name=l339 lab=vss}
 C {lab_pin.sym} 8180 400 0 1 {name=l340 lab=vss}
-T {CALIBRATION SHORT} 7600 460 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 7600 600 0 0 {name=M86 L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 7620 570 0 1 {name=l341 lab=yhp}
-C {lab_pin.sym} 7580 600 0 0 {name=l342 lab=cal}
-C {lab_pin.sym} 7620 630 0 1 {name=l343 lab=vcm}
-C {lab_pin.sym} 7620 600 0 1 {name=l344 lab=vss}
-T {lvt, about 8 kOhm at slow_cold} 7660 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 7800 600 0 0 {name=M87 L=0.35 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 7820 630 0 1 {name=l345 lab=vcm}
-C {lab_pin.sym} 7780 600 0 0 {name=l346 lab=cal_b}
-C {lab_pin.sym} 7820 570 0 1 {name=l347 lab=yhp}
-C {lab_pin.sym} 7820 600 0 1 {name=l348 lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 8000 600 0 0 {name=M88 L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 8020 570 0 1 {name=l349 lab=yhn}
-C {lab_pin.sym} 7980 600 0 0 {name=l350 lab=cal}
-C {lab_pin.sym} 8020 630 0 1 {name=l351 lab=vcm}
-C {lab_pin.sym} 8020 600 0 1 {name=l352 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 8200 600 0 0 {name=M89 L=0.35 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 8220 630 0 1 {name=l353 lab=vcm}
-C {lab_pin.sym} 8180 600 0 0 {name=l354 lab=cal_b}
-C {lab_pin.sym} 8220 570 0 1 {name=l355 lab=yhn}
-C {lab_pin.sym} 8220 600 0 1 {name=l356 lab=vdd}
-T {LOW COMPARATOR} 0 1000 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 1800 0 0 {name=M90 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 1770 0 1 {name=l357 lab=lo_tail}
 C {lab_pin.sym} 380 1800 0 0 {name=l358 lab=pc}
@@ -256,37 +231,37 @@ C {lab_pin.sym} 1580 1200 0 0 {name=l398 lab=pc}
 C {lab_pin.sym} 1620 1170 0 1 {name=l399 lab=vdd}
 C {lab_pin.sym} 1620 1200 0 1 {name=l400 lab=vdd}
 T {TRIM (MOS varactors, cap off when a bit is high)} 1000 1340 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 1500 0 0 {name=M101 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 1500 0 0 {name=M101 L=0.15 W=1.45 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 1470 0 1 {name=l401 lab=triml[0]}
 C {lab_pin.sym} 980 1500 0 0 {name=l402 lab=lo_dn}
 C {lab_pin.sym} 1020 1530 0 1 {name=l403 lab=triml[0]}
 C {lab_pin.sym} 1020 1500 0 1 {name=l404 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 1700 0 0 {name=M102 L=0.15 W=0.42 nf=1 mult=15 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 1700 0 0 {name=M102 L=0.15 W=1.45 nf=1 mult=15 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 1670 0 1 {name=l405 lab=vss}
 C {lab_pin.sym} 980 1700 0 0 {name=l406 lab=lo_dp}
 C {lab_pin.sym} 1020 1730 0 1 {name=l407 lab=vss}
 C {lab_pin.sym} 1020 1700 0 1 {name=l408 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 1500 0 0 {name=M103 L=0.15 W=0.42 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1500 0 0 {name=M103 L=0.15 W=1.45 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 1470 0 1 {name=l409 lab=triml[1]}
 C {lab_pin.sym} 1180 1500 0 0 {name=l410 lab=lo_dn}
 C {lab_pin.sym} 1220 1530 0 1 {name=l411 lab=triml[1]}
 C {lab_pin.sym} 1220 1500 0 1 {name=l412 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 1500 0 0 {name=M107 L=0.15 W=0.42 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 1500 0 0 {name=M107 L=0.15 W=1.45 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 1470 0 1 {name=l425 lab=triml[2]}
 C {lab_pin.sym} 1580 1500 0 0 {name=l426 lab=lo_dn}
 C {lab_pin.sym} 1620 1530 0 1 {name=l427 lab=triml[2]}
 C {lab_pin.sym} 1620 1500 0 1 {name=l428 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 1500 0 0 {name=M115 L=0.15 W=0.42 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 1500 0 0 {name=M115 L=0.15 W=1.45 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2420 1470 0 1 {name=l457 lab=triml[3]}
 C {lab_pin.sym} 2380 1500 0 0 {name=l458 lab=lo_dn}
 C {lab_pin.sym} 2420 1530 0 1 {name=l459 lab=triml[3]}
 C {lab_pin.sym} 2420 1500 0 1 {name=l460 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 4000 1500 0 0 {name=M131 L=0.15 W=0.42 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4000 1500 0 0 {name=M131 L=0.15 W=1.45 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4020 1470 0 1 {name=l521 lab=triml[4]}
 C {lab_pin.sym} 3980 1500 0 0 {name=l522 lab=lo_dn}
 C {lab_pin.sym} 4020 1530 0 1 {name=l523 lab=triml[4]}
 C {lab_pin.sym} 4020 1500 0 1 {name=l524 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 4000 1700 0 0 {name=M132 L=0.15 W=0.42 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4000 1700 0 0 {name=M132 L=0.15 W=1.45 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4020 1670 0 1 {name=l525 lab=vdd}
 C {lab_pin.sym} 3980 1700 0 0 {name=l526 lab=lo_dp}
 C {lab_pin.sym} 4020 1730 0 1 {name=l527 lab=vdd}
@@ -352,44 +327,3 @@ C {lab_pin.sym} 8180 1570 0 1 {name=l693 lab=lo_qb}
 C {lab_pin.sym} 8140 1600 0 0 {name=l694 lab=ql}
 C {lab_pin.sym} 8180 1630 0 1 {name=l695 lab=vss}
 C {lab_pin.sym} 8180 1600 0 1 {name=l696 lab=vss}
-T {CALIBRATION SHORT} 7600 1660 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 7600 1800 0 0 {name=M175 L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 7620 1770 0 1 {name=l697 lab=ylp}
-C {lab_pin.sym} 7580 1800 0 0 {name=l698 lab=cal}
-C {lab_pin.sym} 7620 1830 0 1 {name=l699 lab=vcm}
-C {lab_pin.sym} 7620 1800 0 1 {name=l700 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 7800 1800 0 0 {name=M176 L=0.35 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 7820 1830 0 1 {name=l701 lab=vcm}
-C {lab_pin.sym} 7780 1800 0 0 {name=l702 lab=cal_b}
-C {lab_pin.sym} 7820 1770 0 1 {name=l703 lab=ylp}
-C {lab_pin.sym} 7820 1800 0 1 {name=l704 lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 8000 1800 0 0 {name=M177 L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 8020 1770 0 1 {name=l705 lab=yln}
-C {lab_pin.sym} 7980 1800 0 0 {name=l706 lab=cal}
-C {lab_pin.sym} 8020 1830 0 1 {name=l707 lab=vcm}
-C {lab_pin.sym} 8020 1800 0 1 {name=l708 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 8200 1800 0 0 {name=M178 L=0.35 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 8220 1830 0 1 {name=l709 lab=vcm}
-C {lab_pin.sym} 8180 1800 0 0 {name=l710 lab=cal_b}
-C {lab_pin.sym} 8220 1770 0 1 {name=l711 lab=yln}
-C {lab_pin.sym} 8220 1800 0 1 {name=l712 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 8800 0 0 0 {name=M179 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 8820 30 0 1 {name=l713 lab=cal_b}
-C {lab_pin.sym} 8780 0 0 0 {name=l714 lab=cal}
-C {lab_pin.sym} 8820 -30 0 1 {name=l715 lab=vdd}
-C {lab_pin.sym} 8820 0 0 1 {name=l716 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 8800 100 0 0 {name=M180 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 8820 70 0 1 {name=l717 lab=cal_b}
-C {lab_pin.sym} 8780 100 0 0 {name=l718 lab=cal}
-C {lab_pin.sym} 8820 130 0 1 {name=l719 lab=vss}
-C {lab_pin.sym} 8820 100 0 1 {name=l720 lab=vss}
-T {ESTIMATED WIRE LOADS} 8800 300 0 0 0.3 0.3 {}
-C {capa.sym} 8800 440 0 0 {name=Cw1 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 8800 410 0 1 {name=l721 lab=qh}
-C {lab_pin.sym} 8800 470 0 1 {name=l722 lab=vss}
-C {capa.sym} 8920 440 0 0 {name=Cw2 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 8920 410 0 1 {name=l723 lab=ql}
-C {lab_pin.sym} 8920 470 0 1 {name=l724 lab=vss}
-C {capa.sym} 9040 440 0 0 {name=Cw3 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 9040 410 0 1 {name=l725 lab=pc}
-C {lab_pin.sym} 9040 470 0 1 {name=l726 lab=vss}

@@ -57,8 +57,9 @@ then run on the transistor-level modulator. Every finding is kept with the test 
        the margin is taken on a dead amplifier.
      - serious
      - The stability bench takes node voltages from a settled transient and holds capacitor-only nodes through
-       1 TOhm.
-     - ``stability_operating_point`` (``stability.cm_op_error_mv``, 10 mV or less)
+       1 TOhm, driven by a servo in the operating point only (see L6).
+     - ``stability_operating_point`` (``stability.cm_op_error_mv``, 10 mV or less) and ``stability_control_hold``
+       (``stability.ctrl_shift_mv``, 2 mV or less)
    * - R8
      - OTA1's hold phase has a higher feedback factor and was not measured.
      - serious
@@ -101,6 +102,170 @@ then run on the transistor-level modulator. Every finding is kept with the test 
      - A second whole-modulator run at -0.5 FS. In the sign-off run it gave a mean error of 0.0061 % FS at tt,
        with 129 of the 256 measured codes at -1, and 0.0787 % FS at worst over the four corners.
      - ``dc_mean_negative`` (``modulator.mean_error_pct`` at vin = -0.5, every corner)
+
+Review of the first circuit
+---------------------------
+
+The first circuit that converted at the four corners was read as netlists and benches, and its suspicious cases
+were simulated one block at a time (findings L1 to L8). The plan's fixes for L1 to L3 were then read again by one
+fresh reader, who found the faults P1 to P4 in them. The rows named below are in ``signoff/baceld.toml`` unless the
+entry says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The adder kept sampling the live input and the states while cal was high, and the 8 kOhm calibration short
+       could not hold the comparator inputs: at ss, -40 C, 1.62 V the search ended 8 and 13 codes away from the
+       codes found on the quantizer alone.
+     - serious
+     - The adder has a cal input that stops its sampling gates, so its right plates keep the vcm of their phase-1
+       reset and float in phase 2 with no charge arriving. The quantizer's own calibration short is removed (see
+       Q1 below), so the comparators calibrate in the conditions in which they convert.
+     - ``insitu_codes`` (``insitu.code_difference``, one code or less, three samples with +0.5, 0 and -0.5 FS at
+       every corner)
+   * - L2
+     - OTA1 gain missed at ff, 1.62 V, 85 C (51.7 dB, settling 1.03 %), because vcmi came from a fixed current in a
+       poly resistor and the input pair kept only 0.1 V above saturation.
+     - serious
+     - VCMI_FIX
+     - ``ota1_gain`` and ``settling`` at the four corners, and the project rows ``ota1_gain_fast_hot`` and
+       ``settling_fast_hot`` at ff, 1.62 V, 85 C
+   * - L3
+     - The summing-node common mode of integrator 1 had no anchor and settled 67 to 133 mV under vcmi.
+     - serious
+     - Every left plate of Cs1, Cd1 and Cs2 goes to vcm in phase 2, through two lvt gates a side in integrator 1
+       (about 170 Ohm at slow_hot) and one gate of twice the old width a side in the DAC.
+     - ``summing_cm`` (``modulator.summing_cm_offset_mv``, 25 mV or less at every corner)
+   * - L4
+     - ``ota_gain`` read its end slopes at +/-0.48 V, and a failed measure kept its old value.
+     - serious
+     - OTAGAIN_FIX
+     - ``ota1_gain``
+   * - L5
+     - ``trim_step`` was the average step, so a residual of 1.4 average steps at slow_hot went unexplained.
+     - serious
+     - The calibration bench prints the largest local step (the major carry and the step next to the code found).
+       The residual came from the search: it ran with the inputs held stiff by the calibration short, while the
+       comparators convert with their inputs floating on the adder's plates, so the code found was biased. With
+       the short removed the residual stays within the local step next to the code found.
+     - ``trim_step`` and ``residual_offset``
+   * - L6
+     - The stability bench modelled the IP's switches as ideal and its loads by hand.
+     - serious
+     - The loops are built from the integrator networks, both OTAs, the DAC, integrator 2 and the adder, with
+       clocks from clockgen driven through 50 Ohm, and each phase is frozen by holding clk. Capacitor-only nodes
+       are held through 1 TOhm by a bench servo that acts in the operating point only, and ctrl is set where the
+       output common mode equals the transient's. The rebuilt bench showed integrator 2 at 65.9 degrees at
+       fast_cold after the OTA changes for L2, so integrator 2 now carries 0.25 pF more a side on its outputs.
+     - ``stability``, ``cm_stability``, ``stability_operating_point``, ``stability_control_hold``
+   * - L7
+     - The arithmetic that made the figures had no tests, so reading each code at the p1 edge halved the mean error
+       unseen.
+     - serious
+     - Sample instants, windows, % FS, clock counts, power, worst-of picks and the trim figures are functions of
+       ``baceld/measure.py``, tested on known answers (a half-period shift of the sample instant fails), unequal
+       values in both orders, and missing or garbled records.
+     - ``make test``
+   * - L8
+     - A whole-modulator run took 20.5 core-minutes.
+     - minor
+     - MODULATOR_FIX
+     - the README ledger, from the CI run
+   * - P1
+     - The first vcmi law had the wrong sign and would have put vcmi near 1 V.
+     - serious
+     - P1_FIX
+     - ``ota1_gain`` at the corners and ``ota1_gain_fast_hot``; ``switch_settling``
+   * - P2
+     - A 0.1 V margin above saturation is where L2 failed.
+     - serious
+     - P2_FIX
+     - ``ota1_gain`` and ``ota1_gain_fast_hot``
+   * - P3
+     - The new vcm switches sit in the phase-2 settling loop.
+     - serious
+     - 170 Ohm a side at slow_hot in integrator 1, with P and N meeting vcm at the cell's one vcm port.
+     - ``settling`` at the corners and ``settling_fast_hot``
+   * - P4
+     - Reading the residual in full modulator conditions would cost about 5 core-minutes a run.
+     - serious
+     - The in-situ codes have a bench of their own (``insitu``). The calibration bench reads trip points behind a
+       copy of the adder's output (its right-plate reset and 0.36 pF a side, left plates stepped on p2d, up and dn
+       at zero), each trial after one decision of each sign, in one transient that stops in phase 1 to change its
+       sources, so no trial pays for an operating point.
+     - ``residual_offset``; the ledger
+
+Review of the calibration change
+--------------------------------
+
+Fixing L1 and L5 took the calibration short out of the quantizer and gave the adder a cal input, which changes
+the plan's block table. The change was read by a fresh reader with only the specification and the plan. Its
+report broke off after the first finding (Q1), which was fixed, and the fixed change was read again by a second
+fresh reader (Q2 to Q6).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - Q1
+     - With the sampling gates off and the left-plate shorts on p2d alone, the left plates float in phase 1, so each
+       reset of the right plates leaves the opposite differential on them and the next short returns about 0.7 of
+       it: a decision is carried into the following cycles and a static error is amplified about 3.6 times, in
+       calibration only.
+     - serious
+     - The left-plate shorts close on p2d OR cal, so while cal is high the P and N left plates of every branch stay
+       equal in both phases.
+     - ``insitu_codes``; at slow_cold it went from 4 codes to 1 with this fix (``signoff sim signoff/baceld.toml
+       insitu --corner slow_cold``, three samples)
+   * - Q2
+     - ``make cal-mc`` is specified as releasing reset "with the quantizer inputs shorted", and the only short is
+       gone. Trip points read at the bench source would also need the divider from source to comparator.
+     - serious
+     - In the calibration bench the comparator inputs sit on a copy of the adder's output whose left plates
+       sample one and the same level during the search and are shorted in phase 2, with the right plates reset to
+       vcm in phase 1, so the inputs see zero differential, which is what the short gave. Trip points are read
+       at the comparator inputs themselves (yhp - yhn and ylp - yln, 0.5 ns ahead of the pc edge), so no divider
+       enters. The copy is built from the kit's MIM capacitors and transistors and clocked by clockgen.
+     - ``residual_offset``, ``raw_offset``, ``trim_step``, ``trim_range``
+   * - Q3
+     - During calibration the shorted left-plate pairs of the input, x1', x2' and threshold branches float at a
+       level set by history. At start-up they may sit near 0 V, so when cal falls the x1' branches pull about
+       0.26 pC from OTA1's output for one cycle, and the common-mode charge of the reset edge sees a smaller
+       capacitance than in conversion (under 0.1 mV of offset).
+     - minor
+     - No fix. The pull is a one-cycle transient inside the 32 settling clocks that the mean skips, and the
+       offset shift is within the residual's margin.
+     - ``dc_mean``, ``dc_mean_negative``, ``summing_cm``, ``insitu_codes``
+   * - Q4
+     - The NOR and inverter on the shorts delay charge redistribution by about 0.3 to 0.5 ns at slow_cold, out of
+       the 2 ns before pc.
+     - minor
+     - No fix. Redistribution through the lvt shorts settles in well under the 1.5 ns left.
+     - ``dc_mean`` at slow_cold; ``clock_nonoverlap_min``
+   * - Q5
+     - The trim window is narrow: the step grows from tt to slow_hot while the range shrinks at slow_cold.
+     - minor
+     - The trim units were sized on the extracted quantizer, where the wiring on dp and dn halves the step seen on
+       the schematic, for both ends.
+     - ``trim_step`` and ``trim_range`` on the extracted quantizer, eight samples at four corners
+   * - Q6
+     - The plan's block table and calibration text still describe the short and the old ports.
+     - minor
+     - The project's README and this table carry the new ports and the reason. The plan itself is not the
+       project's to edit.
+     - this table
 
 Departures from the plan
 ------------------------

@@ -37,6 +37,12 @@ xreset_sd sump rst sumn vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0
 xreset_op outp vcm rst vdd vss tgate
 xreset_on outn vcm rst vdd vss tgate
 
+* COMPENSATION LOAD
+* OTA2 is OTA1's cell driving only 0.5 pF of Ci, so its outputs carry 0.25 pF more a side to keep
+* the phase margin above 65 degrees at fast_cold.
+xcl_p outp vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11 mf=1 m=1
+xcl_n outn vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11 mf=1 m=1
+
 * estimated wire loads
 cw_sump sump vss 5f
 cw_sumn sumn vss 5f

@@ -4,7 +4,7 @@ BACELD is a second-order discrete-time delta-sigma modulator for the baseband of
 
 The loop is a CIFF cascade of two delaying integrators with one full clock of excess delay in the feedback path. The decision v[n] reaches the DAC and the adder in cycle n+1, which gives the comparators, their latches and the calibration logic a whole cycle. The delay-free coefficients of a maximally flat NTF with an out-of-band gain of 2 (a1 = 1.2679, a2 = 0.5359) are mapped onto the delayed loop by matching terms in z^-1/(1 - z^-1), which gives kf = a1, b1 = a1 + a2 and b2 = a2. A direct kf branch at the adder compensates the delay, and the input is fed to the adder as well, so the STF stays near unity. The mapping follows "A 4th-Order Wideband Sigma Delta Modulator Using Linear System Theory Technique" (Ren et al.), Section 3.1.
 
-At start-up the integrators are held in reset, the DAC is held at zero and both comparators have their inputs shorted to vcm. The logic then runs a successive-approximation search on both 5-bit capacitive trim codes and releases the loop 40 clocks after reset.
+At start-up the integrators are held in reset and the DAC is held at zero. The adder stops sampling and keeps the P and N left plates of every branch shorted, so the comparators see zero input in the same floating-input conditions in which they later convert. The logic then runs a successive-approximation search on both 5-bit capacitive trim codes and releases the loop 40 clocks after reset.
 
 ## Block diagram
 
@@ -34,9 +34,9 @@ At start-up the integrators are held in reset, the DAC is held at zero and both 
 | Bootstrapped switch | cells/bootsw.sch | in out en vdd vss |
 | Transmission gate | cells/tgate.sch | a b en vdd vss |
 | DAC | cells/dac.sch | up dn p1 p1d p2 p2d refp refn vcm vcmi outp outn vdd vss |
-| Adder | cells/adder.sch | inp inn x1p x1n x2p x2n up dn refp refn vcm p1 p1d p2 p2d yhp yhn ylp yln vdd vss |
-| Quantizer | cells/quantizer.sch | yhp yhn ylp yln pc cal trimh[4:0] triml[4:0] vcm qh ql vdd vss |
-| Integrators | spice/integrator1.sp, spice/integrator2.sp | see the files |
+| Adder | cells/adder.sch | inp inn x1p x1n x2p x2n up dn refp refn vcm p1 p1d p2 p2d yhp yhn ylp yln cal vdd vss |
+| Quantizer | cells/quantizer.sch, drawn by layout/quantizer.tcl | yhp yhn ylp yln pc trimh[4:0] triml[4:0] qh ql vdd vss |
+| Integrators | spice/integrator1.sp, spice/integrator2.sp | switch network (integrator1_network, integrator2_network) and OTA, see the files |
 | Modulator | spice/modulator.sp | vinp vinn clk rst_n refp refn vcm ibias vdd vss code1 code0 cal_done |
 | Logic | rtl/baceld_logic.sv | clk (p1) rst_n qh ql up dn trimh[4:0] triml[4:0] cal cal_done code[1:0] |
 | Co-simulation wrapper | rtl/baceld_logic_cosim.sv | in[3:0] = {ql, qh, rst_n, clk}, out[15:0] = {code, cal_done, cal, trimh, triml, dn, up} |
