@@ -24,7 +24,7 @@ vlp lp 0 0.895
 vln ln 0 0.905
 vtrim trim 0 0
 vtop top 0 {vdd}
-xq hp hn lp ln pc trim top trim trim trim trim top trim trim trim trim qh ql vddq 0 quantizer
+xq hp hn lp ln pc top trim trim trim trim top trim trim trim trim qh ql vddq 0 quantizer
 
 .control
 set num_threads=1

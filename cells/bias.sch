@@ -90,8 +90,8 @@ C {lab_pin.sym} 1020 -200 0 1 {name=l48 lab=vss}
 T {cascode density at 10 uA} 1060 -210 0 0 0.2 0.2 {}
 T {INPUT COMMON MODE} 1300 -400 0 0 0.3 0.3 {}
 T {The pair keeps vcmi + |Vth| - Vfold above saturation, so vcmi is a replica fold node plus the margin on MN13, less the gate-source voltage of an lvt device at the density of the pair.} 1300 -360 0 0 0.2 0.2 {}
-T {MN13 is an lvt diode near weak inversion, so the margin falls about 0.5 mV/K. The pair threshold moves 0.26 V from slow_cold to slow_hot, and a fixed margin would put vcmi} 1300 -340 0 0 0.2 0.2 {}
-T {under 0.1 V at slow_cold or over 0.32 V at slow_hot, where the virtual-ground switches slow the settling.} 1300 -320 0 0 0.2 0.2 {}
+T {MN13 is an lvt diode near weak inversion, so the margin falls about 0.5 mV/K. The pair threshold moves 0.26 V from slow_cold to slow_hot, and a fixed margin that keeps} 1300 -340 0 0 0.2 0.2 {}
+T {vcmi above 0.1 V at slow_cold puts it near 0.38 V at slow_hot, where the virtual-ground switches slow the settling.} 1300 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1280 -200 0 0 {name=MN13 L=1 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1300 -230 0 1 {name=l201 lab=srep}
 C {lab_pin.sym} 1260 -200 0 0 {name=l202 lab=srep}

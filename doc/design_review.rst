@@ -134,7 +134,10 @@ entry says otherwise.
      - OTA1 gain missed at ff, 1.62 V, 85 C (51.7 dB, settling 1.03 %), because vcmi came from a fixed current in a
        poly resistor and the input pair kept only 0.1 V above saturation.
      - serious
-     - VCMI_FIX
+     - vcmi is made in ``bias`` from a replica fold node (sink and cascode at the OTA's density), a replica lvt
+       pair device with its body at its source, and a diode-connected lvt NMOS as the margin, which falls about
+       0.5 mV/K, so vcmi spans 0.15 V (slow_cold) to 0.43 V (ff, 1.62 V, 85 C). The OTA's NMOS cascodes moved to
+       L = 1 um and its PMOS cascodes to W = 300 um.
      - ``ota1_gain`` and ``settling`` at the four corners, and the project rows ``ota1_gain_fast_hot`` and
        ``settling_fast_hot`` at ff, 1.62 V, 85 C
    * - L3
@@ -146,7 +149,10 @@ entry says otherwise.
    * - L4
      - ``ota_gain`` read its end slopes at +/-0.48 V, and a failed measure kept its old value.
      - serious
-     - OTAGAIN_FIX
+     - ``ota_gain`` walks the output from -0.51 V to +0.51 V in 10 mV steps, one a clock, through a servo on the
+       input at the vcmi that the bias cell makes, with clocks from clockgen through 50 Ohm. The figure is the
+       lowest chord over +/-0.5 V, and no figure is printed when a level was missed by more than 1 mV or fewer
+       than 100 chords fell in range.
      - ``ota1_gain``
    * - L5
      - ``trim_step`` was the average step, so a residual of 1.4 average steps at slow_hot went unexplained.
@@ -176,17 +182,22 @@ entry says otherwise.
    * - L8
      - A whole-modulator run took 20.5 core-minutes.
      - minor
-     - MODULATOR_FIX
+     - Only the vectors the post script reads are saved, the run uses trapezoidal integration with KLU, and
+       xtrtol = 7 keeps ngspice from cutting trtol to 1 for the co-simulated logic. The tt run went from 20.5 to
+       8.6 core-minutes and the mean moved by 0.006 % FS (see the run-time note).
      - the README ledger, from the CI run
    * - P1
      - The first vcmi law had the wrong sign and would have put vcmi near 1 V.
      - serious
-     - P1_FIX
+     - vcmi follows the fold level less the replica pair's gate-source voltage plus the diode margin, which
+       keeps it between 0.15 V and 0.43 V.
      - ``ota1_gain`` at the corners and ``ota1_gain_fast_hot``; ``switch_settling``
    * - P2
      - A 0.1 V margin above saturation is where L2 failed.
      - serious
-     - P2_FIX
+     - The pair keeps 0.33 V to 0.56 V above saturation. A fixed margin cannot fit both the 0.1 V floor of vcmi at
+       slow_cold and the settling of the NMOS virtual-ground switches at slow_hot, so it falls with temperature.
+       A -25 to -100 mV shift of the input common mode at ff, 1.62 V, 85 C gave 57.6 to 56.8 dB.
      - ``ota1_gain`` and ``ota1_gain_fast_hot``
    * - P3
      - The new vcm switches sit in the phase-2 settling loop.

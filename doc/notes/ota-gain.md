@@ -9,3 +9,7 @@ We moved the tail and the load sources to pfet_01v8 at L = 1 um. Its high thresh
 ## Switched-capacitor CMFB load
 
 With Cs = 0.1 pF the clocked ota_gain bench read 52 dB where the ideal CMFB gave 62 dB. Each cycle Cs takes the charge Cs vd/2 from each output and gives it to vcm, which is a resistor T/Cs (about 300 kOhm) from each output to the common mode. Cs is now 20 fF (about 1.5 MOhm), and a third of each folding sink is driven by the CMFB so that the control node carries less gate capacitance and the loop still settles in about 0.5 us.
+
+## Later changes
+
+The sizes above are those of the first OTA. For gain at the +/-0.5 V ends at 1.62 V, the NMOS cascodes later moved to L = 1 um (W = 40 um) and the PMOS cascodes to W = 300 um, as the vcmi tracking note describes, and the figures of that note replace the ones here.
