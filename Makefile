@@ -3,7 +3,6 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 RTL := rtl/baceld_logic.sv rtl/baceld_logic_cosim.sv
 COSIM := build/cosim/baceld_logic_cosim.so
 CONFIG := signoff/baceld.toml
-CONFIGS := signoff/baceld.toml signoff/quantizer.toml
 GDS := build/layout/quantizer.gds
 CORNERS := tt,slow_cold,slow_hot,fast_cold
 XSCHEM := xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
@@ -53,9 +52,15 @@ cal-mc: all
 test:
 	python3 -m pytest -q tests
 
-# Every configuration is run whole, each ending on its own verdict line.
+# Both configurations are run whole and side by side, so the quantizer's runs fill the cores that the long
+# whole-modulator runs leave idle. Each ends on its own verdict line.
 signoff: all
-	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	@mkdir -p build
+	@signoff run signoff/quantizer.toml > build/quantizer-signoff.log 2>&1 & drawn=$$!; \
+	signoff run $(CONFIG); models=$$?; \
+	wait $$drawn; drawn_status=$$?; \
+	cat build/quantizer-signoff.log; \
+	test $$models -eq 0 && test $$drawn_status -eq 0
 
 check: setup all test signoff
 

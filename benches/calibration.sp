@@ -284,6 +284,17 @@ while index < code_count
     let slope_h = (trips_h[1] - trips_h[0])/(codes_h[1] - codes_h[0])
     let slope_l = (trips_l[1] - trips_l[0])/(codes_l[1] - codes_l[0])
   end
+
+  * The ends are aimed along the chord from the code found to code 16 where that spans two codes or more,
+  * because one local step can be half the average.
+  if index = 2
+    if abs(found_h - 16) > 1.5
+      let slope_h = (trips_h[2] - trips_h[0])/(16 - found_h)
+    end
+    if abs(found_l - 16) > 1.5
+      let slope_l = (trips_l[2] - trips_l[0])/(16 - found_l)
+    end
+  end
   let index = index + 1
 end
 
