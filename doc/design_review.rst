@@ -160,7 +160,10 @@ entry says otherwise.
      - The calibration bench prints the largest local step (the major carry and the step next to the code found).
        The residual came from the search: it ran with the inputs held stiff by the calibration short, while the
        comparators convert with their inputs floating on the adder's plates, so the code found was biased. With
-       the short removed the residual stays within the local step next to the code found.
+       the short removed, 59 of the 64 comparator trims of the sign-off run left a residual within the step from
+       the code found to the next one up. In the other five the search stopped one code low, at up to 1.5 such
+       steps (1.77 mV at worst), because its decisions at zero input still sit about 0.5 mV from the trip points
+       that the bisection reads. That part is not found yet.
      - ``trim_step`` and ``residual_offset``
    * - L6
      - The stability bench modelled the IP's switches as ideal and its loads by hand.

@@ -7,4 +7,4 @@ The quantizer used to short each comparator input to vcm through an lvt transmis
 
 This is also what the first circuit showed at slow_hot, where the residual reached 1.4 average steps. We removed the short, with the quantizer's cal and vcm ports. The adder now supplies the zero input during calibration (its left plates stop sampling while cal is high), so the comparators calibrate in the conditions in which they convert. Benches that use the quantizer alone put a copy of the adder's output in front of it.
 
-With eight mismatch samples a corner the residual then stayed between the code found and the next code up, at most 1.77 mV at slow_hot and 1.19 mV at slow_cold (same command at those corners, schematic).
+In the sign-off run (extracted quantizer, eight samples at four corners) the residual was at most 1.77 mV. In 59 of the 64 comparator trims it lay within the step from the code found to the next code up. In the other five the search stopped one code low, up to 1.5 steps from zero, so its zero-input decisions still differ from the bisection's trip points by about 0.5 mV. The cause of that is not found yet.
