@@ -75,7 +75,7 @@ Every figure below comes from one run of `.ci/run` on a clean clone of main with
 | co-simulation wrapper, mismatched bits | 0 | 0 | no corner | | logic, walking_one |
 | quantizer_area (reported) | none | 1100.9 um2 | layout | | layout |
 
-The two trim rows are the project's own and are open in signoff/pending: no trim unit width meets both (doc/notes/trim-width.md). The residual offset, which they protect, keeps more than 1.2 mV to its limit. The crossings of the specification's ranges were run outside CI by `make crossings` and are in doc/crossings.md.
+The two trim rows are the project's own and are open in signoff/pending: no trim unit width meets both (doc/notes/trim-width.md). The residual offset, which they protect, keeps more than 1.2 mV to its limit. The crossings of the specification's ranges were run outside CI by `make crossings` and are in doc/crossings.md (schematics and extracted quantizer, nominal devices). Every row held there except the two trim rows, at 15.99 mV of range at slow and cold and a 2.21 mV step at ff with high R and C.
 
 Not measured yet, and listed in signoff/pending: model_agreement and sndr (the Python model is not built), the logic bench and Icarus reset test, the OpenROAD flow rows, the two planted faults that come with the model and the logic, and the datasheet. The comparator, adder and DAC benches in signoff/baceld.toml are design benches that no row uses, so `signoff run` reports them as not run.
 
