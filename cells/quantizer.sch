@@ -81,7 +81,7 @@ C {lab_pin.sym} 1020 270 0 1 {name=l45 lab=trimh[0]}
 C {lab_pin.sym} 980 300 0 0 {name=l46 lab=hi_dn}
 C {lab_pin.sym} 1020 330 0 1 {name=l47 lab=trimh[0]}
 C {lab_pin.sym} 1020 300 0 1 {name=l48 lab=vss}
-T {1.45 um unit, sized on the extracted layout for a 16 mV range at slow_cold and a step under 2 mV at slow_hot} 1060 290 0 0 0.2 0.2 {}
+T {1.45 um unit: on the extracted layout wider units add no range, while the step keeps growing} 1060 290 0 0 0.2 0.2 {}
 T {bit k is the unit gate with mult = 2^k, so every unit has the same edge capacitance and the carry steps stay even} 1060 320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 500 0 0 {name=M13 L=0.15 W=1.45 nf=1 mult=15 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 470 0 1 {name=l49 lab=vss}

@@ -272,7 +272,8 @@ fresh reader (Q2 to Q6).
      - The trim window is narrow: the step grows from tt to slow_hot while the range shrinks at slow_cold.
      - minor
      - The trim units were sized on the extracted quantizer, where the wiring on dp and dn halves the step seen on
-       the schematic, for both ends.
+       the schematic. Three widths were run and none met both project rows, which stay open in signoff/pending
+       (see the trim width note). The residual offset keeps more than 1.2 mV to its limit.
      - ``trim_step`` and ``trim_range`` on the extracted quantizer, eight samples at four corners
    * - Q6
      - The plan's block table and calibration text still describe the short and the old ports.

@@ -49,7 +49,7 @@ Every figure below comes from one run of `.ci/run` on a clean clone of main with
 
 | Row | Limit | Worst | Where | Margin | Source |
 |---|---|---|---|---|---|
-| residual_offset, after trim | 3 mV | 1.77 mV | tt sample 4 | 1.23 mV | extracted quantizer, calibration, both configurations |
+| residual_offset, after trim | 3 mV | 1.77 mV | tt sample 4 | 1.23 mV | extracted quantizer, calibration (32 samples in baceld.toml, and the 8 tt samples of quantizer.toml, whose locked row names no corners) |
 | raw_offset, before trim (printed only) | none | 2.12 to 5.97 mV | 32 samples | | extracted quantizer, calibration |
 | calibration_time | 128 clocks | 40 clocks | every run | 88 clocks | extracted quantizer, calibration |
 | dc_mean_typical, bitstream mean error at +0.5 FS | 1 % FS | 0.0061 % FS | tt | 0.99 % FS | schematics and extracted quantizer, modulator |

@@ -7,7 +7,7 @@ The adder now has a cal input and does two things while cal is high.
 - Its sampling gates (input, x1', x2' and threshold branches) are driven by p1d AND NOT cal, through one NAND and one inverter, so the left plates stop sampling.
 - Its left-plate shorts between the P and N plates of each branch close on p2d OR cal, through one NOR and one inverter, so those plates stay equal in both phases.
 
-The right plates are still reset to vcm in phase 1 and float in phase 2 as in conversion, with no charge arriving, so the comparators calibrate at zero input in the conditions in which they later decide. The kf branch samples vcm during calibration (up and dn are held at zero), so it needs no gating. The gates add about two gate delays to the fall of the sampling gates and to the rise of the shorts, well inside the non-overlap and the 2.5 ns ahead of pc.
+The right plates are still reset to vcm in phase 1 and float in phase 2 as in conversion, with no charge arriving, so the comparators calibrate at zero input in the conditions in which they later decide. The kf branch samples vcm during calibration (up and dn are held at zero), so it needs no gating. The gates add about two gate delays to the fall of the sampling gates and to the rise of the shorts, an estimated 0.3 to 0.5 ns at slow_cold. That delay was not measured on its own; the modulator runs at every corner, dc_mean among them, include it.
 
 Two earlier versions failed.
 

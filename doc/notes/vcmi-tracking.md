@@ -41,7 +41,7 @@ All figures are from the schematic, with `signoff sim signoff/baceld.toml BENCH 
 | fast_cold | 0.257 | 0.49 | 61.34 | not run | 0.172 |
 | ff, 1.62 V, 85 C | 0.430 | 0.33 | 57.71 | 0.473 | 0.141 |
 
-The bias power includes the 20 uA reference. The old cell took 0.143 mW at tt. With these cells switch_ron gives 5.38 ns at slow_cold (limit 7 ns), and the stability testbench gives a phase margin of 65.9 degrees or more and a CMFB margin of 87 degrees or more at tt, the four corners and the crossing.
+The bias power includes the 20 uA reference. The old cell took 0.143 mW at tt. With these cells switch_ron gives 5.38 ns at slow_cold (limit 7 ns), and the stability testbench gives a phase margin of 65.9 degrees or more and a CMFB margin of 87 degrees or more at tt, the four corners and the crossing. Integrator 2 set that 65.9 degrees at fast_cold, and it later got a compensation load of 0.25 pF a side, after which the sign-off run gave 72.5 degrees (see the stability note).
 
 ## Summing-node shift
 
