@@ -7,8 +7,9 @@ GDS := build/layout/quantizer.gds
 CORNERS := tt,slow_cold,slow_hot,fast_cold
 XSCHEM := xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 VIN ?= 0.5
+CORNER ?= tt
 
-.PHONY: all netlist cosim setup typical corners cal-mc test check signoff layout crossings clean
+.PHONY: all netlist cosim setup typical corners cal-mc sndr flow transfer test check signoff layout crossings plots clean
 
 all: netlist cosim $(GDS)
 
@@ -48,6 +49,25 @@ corners: all
 
 cal-mc: all
 	signoff sim $(CONFIG) calibration --corner $(CORNERS)
+
+# The model's own printout, with the block parameters it took and its noise estimate, is in the command log.
+sndr: all
+	signoff sim $(CONFIG) sndr --corner $(CORNER) --samples 0
+	@cat build/signoff/baceld.sim.sndr/spec/sndr/$(CORNER)/command.log
+
+flow: all
+	signoff sim $(CONFIG) flow --corner tt
+
+# DATASHEET
+# The DC transfer is a sweep of the whole modulator at tt outside CI. The plots read it and the run folders
+# that make signoff leaves.
+TRANSFER := -0.75,-0.5,-0.25,0,0.25,0.5,0.75
+
+transfer: all
+	signoff sim $(CONFIG) modulator --corner tt --samples 0 --at vin=$(TRANSFER) | tee build/transfer.log
+
+plots:
+	python3 doc/plots.py
 
 test:
 	python3 -m pytest -q tests

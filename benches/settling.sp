@@ -2,6 +2,7 @@ first integrator settling, 14 ns into phase 2, worst step each way
 .param period=31.25n
 .param start=2n
 .param ustep=0.9
+.param ctrl_start=0.7
 
 .include $ROOT/spice/integrator1.sp
 .include $ROOT/spice/integrator2.sp
@@ -23,13 +24,12 @@ xclock clk p1 p1d p2 p2d pc vdd 0 clockgen
 xbias ibias vbp vbpc vbn vbnc vcmi vdd 0 bias
 
 * STEPS
-* Cycle 64 integrates +0.9 FS against a -1 code and cycle 68 -0.9 FS against +1, each from reset,
-* so each moves the output by 0.475 V, the largest step the loop asks for. The common-mode feedback
-* needs about 2 us of reset to settle from the operating point, as after a supply ramp.
-.param c4={start + 64*period + 1n}
-.param c5={start + 65*period + 1n}
-.param c8={start + 68*period + 1n}
-.param c9={start + 69*period + 1n}
+* Cycle 16 integrates +0.9 FS against a -1 code and cycle 20 -0.9 FS against +1, each from reset,
+* so each moves the output by 0.475 V, the largest step the loop asks for.
+.param c4={start + 16*period + 1n}
+.param c5={start + 17*period + 1n}
+.param c8={start + 20*period + 1n}
+.param c9={start + 21*period + 1n}
 vrst rst_source 0 pwl(0 {vdd} {c4} {vdd} {c4 + 200p} 0 {c5} 0 {c5 + 200p} {vdd} {c8} {vdd} {c8 + 200p} 0 {c9} 0 {c9 + 200p} {vdd})
 rrst rst_source rst 50
 vinp vinp_source 0 pwl(0 {0.9 + 0.25*ustep} {c5 + period} {0.9 + 0.25*ustep} {c5 + period + 1n} {0.9 - 0.25*ustep})
@@ -47,17 +47,28 @@ xdac up dn p1 p1d p2 p2d refp refn vcm vcmi sum1p sum1n vdd 0 dac
 xint2 x1p x1n x2p x2n vcm vcmi vbp vbpc vbn vbnc p1 p1d p2 p2d rst vdd 0 integrator2
 xadder vinp vinn x1p x1n x2p x2n up dn refp refn vcm p1 p1d p2 p2d yhp yhn ylp yln 0 vdd 0 adder
 
+* START
+* The control nodes of the clocked CMFB have no DC path, and from the operating point they need about
+* 2 us of reset to settle. They start at vbn, next to where they settle, which leaves 0.5 us of reset.
+.ic v(xint1.xota.ctrl)={ctrl_start} v(xint2.xota.ctrl)={ctrl_start}
+
 .option method=gear
-.tran 0.1n {start + 70*period}
+.tran 0.1n {start + 22*period}
 .control
+save v(vbn)
+tran 1n 1n
+let vbn_start = v(vbn)[0]
+alterparam ctrl_start = $&vbn_start
+reset
+
 save v(x1p) v(x1n) v(p2) v(p1d) v(vinp) v(vinn) v(refp) v(refn) v(vdd)
 run
 let half = v(vdd)[0]/2
 let output = v(x1p) - v(x1n)
 let input = v(vinp) - v(vinn)
 let reference = v(refp) - v(refn)
-let c4 = 2e-9 + 64*31.25e-9 + 1e-9
-let c8 = 2e-9 + 68*31.25e-9 + 1e-9
+let c4 = 2e-9 + 16*31.25e-9 + 1e-9
+let c8 = 2e-9 + 20*31.25e-9 + 1e-9
 meas tran rise_a when v(p2)=half rise=1 td=$&c4
 meas tran rise_b when v(p2)=half rise=1 td=$&c8
 meas tran sample_a when v(p1d)=half fall=1 td=$&c4

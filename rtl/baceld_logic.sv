@@ -13,7 +13,7 @@ module baceld_logic (
     output logic [1:0] code
 );
 
-  localparam int unsigned SETTLE = 1;   // trials ignored after a trim change
+  localparam int unsigned SETTLE = 1;   // clocks ignored after a trim change
   localparam int unsigned VOTES  = 7;   // decisions in each majority
 
   // CALIBRATION SEQUENCE

@@ -1,0 +1,124 @@
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from baceld import measure
+
+FULL_SCALE = 0.5        # V, differential peak
+REFERENCE = 0.5         # V, refp - refn
+SWING = 1.0             # V differential, where the OTA output range ends (0.65 V to 1.15 V a side)
+
+
+@dataclass
+class Parameters:
+    """Capacitances in farads, voltages differential in volts."""
+    cs1: float
+    ci1: float
+    cd1: float
+    cp1: float
+    cs2: float
+    ci2: float
+    cp2: float
+    adder: dict         # u, x1, x2, kf and threshold capacitors of one adder copy and side
+    ota_output: np.ndarray = field(default_factory=lambda: np.array([-SWING, SWING]))
+    ota_input: np.ndarray = field(default_factory=lambda: np.array([0.0, 0.0]))     # OTA static transfer
+    settling_error: float = 0.0         # fraction of each step of integrator 1 left unsettled
+    trip_high: float = 0.0              # comparator trip points after trim, adder-input units
+    trip_low: float = 0.0
+    noise_rms: float = 0.0              # input-referred noise per sample (estimate)
+
+    def coefficients(self):
+        """Loop coefficients in full-scale units, as the architecture names them."""
+        adder = self.adder
+        k1 = self.cs1 / self.ci1
+        k2 = self.cs2 / self.ci2
+        return {
+            "k1": k1,
+            "k2": k2,
+            "dac": self.cd1 / self.ci1,
+            "b1": adder["x1"] / adder["u"] * k1,
+            "b2": adder["x2"] / adder["u"] * k1 * k2,
+            "kf": adder["kf"] / adder["u"],
+            "threshold": adder["threshold"] / adder["u"],
+        }
+
+
+def ideal(**changes):
+    """The plan's capacitor ratios with ideal amplifiers, for tests and as a reference."""
+    unit = 1e-15
+    adder = {"u": 40 * unit, "x1": 3.608 * 40 * unit, "x2": 2.680 * 40 * unit, "kf": 1.268 * 40 * unit,
+             "threshold": 0.5 * 40 * unit}
+    values = dict(cs1=1e-12, ci1=2e-12, cd1=1e-12, cp1=0.0, cs2=0.2e-12, ci2=0.5e-12, cp2=0.0, adder=adder)
+    values.update(changes)
+    return Parameters(**values)
+
+
+# INTEGRATOR WITH A FINITE-GAIN AMPLIFIER
+# The amplifier needs an input h(x) to hold output x, so dh/dx = 1/A(x). Charge at the summing node with
+# sampling capacitors C, integrating capacitor Ci and parasitic Cp gives
+#     Ci x' + (Ci + C + Cp) h(x') = Ci x + (Ci + Cp) h(x) + q
+# where q is the charge that the phase brings. It is solved for x' through a table of its left side.
+# Past the ends of the measured transfer, h goes on along its end slopes.
+class Integrator:
+    def __init__(self, ci, sampling, parasitic, output, input):
+        self.ci = ci
+        self.total = ci + sampling + parasitic
+        self.held = ci + parasitic
+        self.grid = np.linspace(-SWING, SWING, 4001)
+        output = np.asarray(output, dtype=float)
+        input = np.asarray(input, dtype=float)
+        self.input = np.interp(self.grid, output, input)
+        low = self.grid < output[0]
+        high = self.grid > output[-1]
+        self.input[low] = input[0] + (self.grid[low] - output[0]) * (input[1] - input[0]) / (output[1] - output[0])
+        self.input[high] = input[-1] + (self.grid[high] - output[-1]) * (input[-1] - input[-2]) / (output[-1] - output[-2])
+        self.left = ci * self.grid + self.total * self.input
+
+    def needed_input(self, x):
+        return np.interp(x, self.grid, self.input)
+
+    def step(self, x, charge):
+        right = self.ci * x + self.held * self.needed_input(x) + charge
+        return float(np.interp(right, self.left, self.grid))
+
+
+# MODULATOR
+def simulate(parameters, u, seed=1):
+    """Output codes (-1, 0, +1) for an input u in full-scale units."""
+    p = parameters
+    first = Integrator(p.ci1, p.cs1 + p.cd1, p.cp1, p.ota_output, p.ota_input)
+    second = Integrator(p.ci2, p.cs2, p.cp2, p.ota_output, p.ota_input)
+    adder = p.adder
+    total = sum(adder.values())
+    threshold = adder["threshold"] * REFERENCE / total
+
+    noise = np.random.default_rng(seed).normal(0.0, p.noise_rms, len(u))
+    volts = np.asarray(u, dtype=float) * FULL_SCALE
+    codes = np.zeros(len(u), dtype=int)
+    x1 = x2 = 0.0
+    previous = 0
+
+    for n, level in enumerate(volts):
+        sample = level + noise[n]
+
+        # PHASE 1: adder samples u, x1, x2 and the kf level of v[n-1]
+        y = (adder["u"] * sample + adder["x1"] * x1 + adder["x2"] * x2
+             - adder["kf"] * REFERENCE * previous) / total
+        high = y - threshold > p.trip_high
+        low = y + threshold > p.trip_low
+        code = int(high) + int(low) - 1
+
+        # PHASE 2: integrator 1 takes u[n] less the DAC charge of v[n-1], integrator 2 takes x1[n]
+        settled = first.step(x1, p.cs1 * sample - p.cd1 * REFERENCE * previous)
+        x1_next = x1 + (1 - p.settling_error) * (settled - x1)
+        x2 = second.step(x2, p.cs2 * x1)
+        x1 = x1_next
+        codes[n] = code
+        previous = code
+    return codes
+
+
+def dc_mean(parameters, level, clocks, settle=32, seed=1):
+    """Triangular-weighted mean of the codes after settle clocks, as the transistor bench reads it."""
+    codes = simulate(parameters, np.full(settle + clocks, level), seed)[settle:]
+    return measure.triangular_mean(codes)
