@@ -35,14 +35,14 @@ setup:
 	python3 -m pip install --quiet -r requirements.txt
 
 # RUNS
-# signoff sim exits non-zero while any row of the bench is open (model_agreement until the model exists),
-# so these targets pass when every run printed its bitstream mean.
-typical: all
+# signoff sim exits non-zero when any row of the bench misses at the chosen input, so these targets pass
+# when every run printed its bitstream mean.
+typical: setup all
 	@mkdir -p build
 	signoff sim $(CONFIG) modulator --corner tt --at vin=$(VIN) | tee build/typical.log
 	@test "$$(grep -c 'bitstream_mean=' build/typical.log)" -eq 1
 
-corners: all
+corners: setup all
 	@mkdir -p build
 	signoff sim $(CONFIG) modulator --corner $(CORNERS) --at vin=$(VIN) | tee build/corners.log
 	@test "$$(grep -c 'bitstream_mean=' build/corners.log)" -eq 4
@@ -51,7 +51,7 @@ cal-mc: all
 	signoff sim $(CONFIG) calibration --corner $(CORNERS)
 
 # The model's own printout, with the block parameters it took and its noise estimate, is in the command log.
-sndr: all
+sndr: setup all
 	signoff sim $(CONFIG) sndr --corner $(CORNER) --samples 0
 	@cat build/signoff/baceld.sim.sndr/spec/sndr/$(CORNER)/command.log
 
@@ -63,10 +63,10 @@ flow: all
 # that make signoff leaves.
 TRANSFER := -0.75,-0.5,-0.25,0,0.25,0.5,0.75
 
-transfer: all
+transfer: setup all
 	signoff sim $(CONFIG) modulator --corner tt --samples 0 --at vin=$(TRANSFER) | tee build/transfer.log
 
-plots:
+plots: setup
 	python3 doc/plots.py
 
 test:

@@ -1,6 +1,7 @@
 from dataclasses import dataclass, field
 
 import numpy as np
+from scipy import interpolate
 
 from baceld import measure
 
@@ -65,13 +66,8 @@ class Integrator:
         self.total = ci + sampling + parasitic
         self.held = ci + parasitic
         self.grid = np.linspace(-SWING, SWING, 4001)
-        output = np.asarray(output, dtype=float)
-        input = np.asarray(input, dtype=float)
-        self.input = np.interp(self.grid, output, input)
-        low = self.grid < output[0]
-        high = self.grid > output[-1]
-        self.input[low] = input[0] + (self.grid[low] - output[0]) * (input[1] - input[0]) / (output[1] - output[0])
-        self.input[high] = input[-1] + (self.grid[high] - output[-1]) * (input[-1] - input[-2]) / (output[-1] - output[-2])
+        transfer = interpolate.interp1d(output, input, fill_value="extrapolate")
+        self.input = transfer(self.grid)
         self.left = ci * self.grid + self.total * self.input
 
     def needed_input(self, x):

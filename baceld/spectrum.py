@@ -2,6 +2,7 @@ import math
 from pathlib import Path
 
 import numpy as np
+from scipy import signal
 
 from baceld.measure import RecordError
 
@@ -128,9 +129,9 @@ def power_spectrum(record):
     record = as_record(record)
     points = record.size
 
-    # The periodic Hann window is used, not np.hanning, which is symmetric and would spread a
-    # coherent tone past its three bins.
-    window = 0.5 - 0.5 * np.cos(2 * np.pi * np.arange(points) / points)
+    # The periodic Hann window is used, not the symmetric one, which would spread a coherent tone
+    # past its three bins.
+    window = signal.windows.hann(points, sym=False)
     spectrum = np.abs(np.fft.rfft(window * record)) ** 2 / (points * np.sum(window ** 2))
     spectrum[1:(points + 1) // 2] *= 2
     return spectrum / 0.5

@@ -1,3 +1,4 @@
+// Reset test of the calibration logic, counting outputs left unknown after reset.
 `timescale 1ns / 1ps
 
 module logic_reset_tb;

@@ -1,3 +1,4 @@
+// Self-checking testbench of the calibration logic against a model of its sequence.
 `timescale 1ns / 1ps
 
 module logic_tb;

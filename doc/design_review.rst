@@ -298,3 +298,6 @@ following details, none of which changes a block boundary or the timing table.
 - The calibration search takes one settling clock and seven votes for each of the five bits, so cal_done rises
   40 clocks after reset release.
 - The integrator reset also shorts the two summing nodes to each other (see the settling note).
+- The model takes one OTA transfer, from the OTA gain bench, for both integrators, because both use the same cell at
+  the same bias and a DC transfer does not depend on a capacitive load. The second integrator's settling is not
+  modelled, since only the first integrator has a settling bench.

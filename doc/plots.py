@@ -125,11 +125,11 @@ def offsets(calibration_folder):
     bins = np.arange(-8, 8.5, 0.5)
     axes.hist(raw, bins=bins, alpha=0.6, label=f"before trim ({len(raw)} comparators)")
     axes.hist(residual, bins=bins, alpha=0.8, label="after trim")
-    axes.axvline(-3, color="grey", linestyle="--", linewidth=0.8)
+    axes.axvline(-3, color="grey", linestyle="--", linewidth=0.8, label="residual_offset limit")
     axes.axvline(3, color="grey", linestyle="--", linewidth=0.8)
     axes.set_xlabel("Comparator offset (mV)")
     axes.set_ylabel("Comparators")
-    axes.set_title("Offsets over the mismatch set, four corners, extracted quantizer", fontsize=9)
+    axes.set_title("Offsets over the mismatch set, 8 samples at each of four corners, extracted quantizer", fontsize=9)
     axes.legend(fontsize=8)
     save(figure, "offsets.png")
 

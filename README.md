@@ -45,7 +45,7 @@ The output code is two's complement (01 for +1, 00 for 0, 11 for -1).
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of main with an empty HOME (commit 6061fb4, 2026-12-22), which ran `signoff run` on both configurations and ended SIGNOFF OPEN for signoff/baceld.toml and SIGNOFF PASS for signoff/quantizer.toml. The quantizer is simulated from its extracted layout (capacitance only) in every bench of both configurations; every other block is simulated from its schematic. Worst means the worst over tt, slow_cold, slow_hot and fast_cold, and over the 8 mismatch samples a corner where a row has them. Margin is the distance to the limit.
+Every figure below comes from one run of `.ci/run` on a clean clone of main with an empty HOME (commit 34056b8, 2026-12-22), which ran `signoff run` on both configurations and ended SIGNOFF OPEN for signoff/baceld.toml and SIGNOFF PASS for signoff/quantizer.toml. The quantizer is simulated from its extracted layout (capacitance only) in every bench of both configurations; every other block is simulated from its schematic. Worst means the worst over tt, slow_cold, slow_hot and fast_cold, and over the 8 mismatch samples a corner where a row has them. Margin is the distance to the limit.
 
 | Row | Limit | Worst | Where | Margin | Source |
 |---|---|---|---|---|---|
@@ -57,6 +57,9 @@ Every figure below comes from one run of `.ci/run` on a clean clone of main with
 | dc_mean_negative, the same at -0.5 FS | 1 % FS | 0.0484 % FS | slow_hot | 0.95 % FS | modulator |
 | power while converting, from vdd (the co-simulated logic draws none) | 6.5 mW | 2.55 mW | tt | 3.95 mW | modulator |
 | summing_cm, integrator 1 summing nodes against vcmi | 25 mV | 10.8 mV | fast_cold | 14.2 mV | modulator |
+| sndr, SNDR at -6 dBFS from the model | at least 60 dB | 67.74 dB | tt | 7.74 dB | model with block simulations at each corner, sndr |
+| sndr_stretch | at least 64 dB | 67.74 dB | tt | 3.74 dB | model, sndr |
+| model_agreement, model mean against the transistors' | 0.5 % FS | 0.0605 % FS | fast_cold | 0.44 % FS | model and modulator |
 | ota1_gain over +-0.5 V | at least 55 dB | 58.09 dB | slow_hot | 3.09 dB | schematic, ota_gain |
 | ota1_gain_fast_hot (ff, 1.62 V, 85 C) | at least 55 dB | 57.71 dB | crossing | 2.71 dB | schematic, ota_gain |
 | settling 14 ns into phase 2 | 1 % | 0.44 % | fast_cold | 0.56 % | schematic, settling |
@@ -73,11 +76,16 @@ Every figure below comes from one run of `.ci/run` on a clean clone of main with
 | DAC code changes inside phase 2 | 0 | 0 | every corner | | modulator |
 | undecided comparator samples | 0 | 0 | every run | | modulator and calibration |
 | co-simulation wrapper, mismatched bits | 0 | 0 | no corner | | logic, walking_one |
+| logic_bench, failed checks of the self-checking testbench | 0 | 0 of 28171 | RTL | | Icarus, logic |
+| logic_reset, outputs unknown after reset | 0 | 0 | RTL | | Icarus, logic |
+| flow_violations, router DRC, antennas, slew, capacitance, fanout | 0 | 0 | routed logic | | OpenROAD on sky130hd, flow |
+| setup_slack, slow and fast Liberty, 5 % derate | at least 0 ns | 3.93 ns | reset bound at slow | 3.93 ns | routed logic, flow |
+| hold_slack, slow and fast Liberty, 5 % derate | at least 0 ns | 0.226 ns | register to register at fast | 0.226 ns | routed logic, flow |
 | quantizer_area (reported) | none | 1100.9 um2 | layout | | layout |
 
 The two trim rows are the project's own and are open in signoff/pending: no trim unit width meets both (doc/notes/trim-width.md). The residual offset, which they protect, keeps more than 1.2 mV to its limit. The crossings of the specification's ranges were run outside CI by `make crossings` and are in doc/crossings.md (schematics and extracted quantizer, nominal devices). Every row held there except the two trim rows, at 15.99 mV of range at slow and cold and a 2.21 mV step at ff with high R and C.
 
-Not measured yet, and listed in signoff/pending: model_agreement and sndr (the Python model is not built), the logic bench and Icarus reset test, the OpenROAD flow rows, the two planted faults that come with the model and the logic, and the datasheet. The comparator, adder and DAC benches in signoff/baceld.toml are design benches that no row uses, so `signoff run` reports them as not run.
+All four planted faults were caught in the same run: the narrow transmission-gate PMOS by switch_settling (32.2 ns), the OTA current sources drawn at half length by ota1_gain (22.7 dB at slow_hot), the majority off by one in the logic by logic_bench (3819 failures), and the missing spine via of the quantizer by LVS. The comparator, adder and DAC benches in signoff/baceld.toml are design benches that no row uses, so `signoff run` reports them as not run. The datasheet (doc/datasheet.md) has the model's curves, the transistor-level DC transfer and the area.
 
 ## Quantizer layout
 
@@ -85,16 +93,31 @@ The quantizer is drawn by a Magic script (layout/quantizer.tcl) from the kit's o
 
 ![Quantizer layout](doc/quantizer_layout.png)
 
+## Model
+
+baceld/model.py is the delayed-loop CIFF modulator written as its difference equations, in volts. Each clock the adder copies compare the charge-weighted sum of u, x1, x2, the kf level of v[n-1] and the threshold with the comparators' trimmed trip points, and each integrator solves its charge balance with the OTA's measured static transfer, so finite and output-dependent gain becomes leakage and gain error. The model takes every parameter from block simulations that its own run makes at its corner (baceld/blocks.py), through the header and netlist that signoff gives a command bench:
+
+| Parameter | Block simulation |
+|---|---|
+| k1, k2, DAC weight, b1, b2, kf, threshold | every loop capacitor found by its instance in the netlists and simulated alone in an AC deck |
+| OTA static transfer (both OTAs, one cell at one bias) | benches/ota_gain.sp, 102 levels over +-0.51 V |
+| settling left at the end of phase 2, beyond finite gain | benches/settling.sp, against the model's own static step |
+| trimmed trip points of both comparators | benches/calibration.sp with residual_only, at the codes its own search found |
+| adder attenuation, which refers the trip points to the adder's input | benches/adder.sp |
+| input-referred thermal noise per sample | benches/noise.sp, .noise of integrator 1 frozen in each phase, integrated to 100 GHz |
+
+The noise figure is an estimate: ngspice has no periodic noise analysis, so the frozen-phase totals stand for the sampled noise, and every printout says so. The noise is added as seeded white noise at the input, so a run repeats. The sndr bench runs the model on a 48.8 kHz tone at -6 dBFS (bin 25 of 16384, Hann window, 512 clocks dropped first) and on a level sweep, and the modulator bench runs it at the same DC input as the transistors for model_error_pct.
+
 ## Set-up
 
-The EDA tools (xschem, ngspice, Verilator, Magic, Netgen, KLayout, signoff) and the sky130A PDK under $PDK_ROOT are taken as installed on the machine. On a fresh machine two commands do everything:
+The EDA tools (xschem, ngspice, Verilator, Icarus Verilog, Magic, Netgen, KLayout, OpenROAD with OpenROAD-flow-scripts, signoff) and the sky130A PDK under $PDK_ROOT are taken as installed on the machine. On a fresh machine two commands do everything:
 
 ```
 make typical VIN=0.5     # main job: builds the netlists, the logic and the quantizer layout, runs the whole modulator at tt
 make check               # tests: Python packages, build, unit tests, then signoff run on both configurations
 ```
 
-`make check` installs the Python packages in requirements.txt with pip. CI runs `.ci/run`, which calls `make check`.
+`make check` installs the Python packages in requirements.txt with pip: numpy and scipy for the model and the spectrum, pytest for the unit tests, and matplotlib for the datasheet's plots. All four are served by PyPI here, so no package stands in for another. CI runs `.ci/run`, which calls `make check`.
 
 ## Make targets
 
@@ -105,7 +128,11 @@ make check               # tests: Python packages, build, unit tests, then signo
 | `make cal-mc` | calibration bench on the extracted quantizer over its fixed-seed mismatch set (8 samples a corner), printing each comparator's offset before (raw) and after trim (residual), the trim step and range |
 | `make layout` | draws the quantizer in Magic, then `signoff run signoff/quantizer.toml` (DRC, netgen LVS, extraction and the calibration bench on the extracted layout) |
 | `make crossings` | each block's shortest bench once at the crossings, outside CI, written to doc/crossings.md |
-| `make test` | Python unit tests of the measurement module |
+| `make sndr CORNER=slow_hot` | the model's block simulations at one corner, then the model on a -6 dBFS coherent tone, printing SNDR from a 16384-point FFT and the parameters the model took |
+| `make flow` | the logic through the OpenROAD flow on sky130hd, printing violations and the worst setup and hold slack at the slow and fast Liberty corners |
+| `make transfer` | whole modulator at tt at seven DC inputs from -0.75 to +0.75 FS, with the model at each, outside CI |
+| `make plots` | the datasheet's plots from the runs of `make signoff` and `make transfer` (doc/plots.py) |
+| `make test` | Python unit tests of the measurement, spectrum and model code |
 | `make netlist`, `make cosim` | xschem netlists of the leaf cells, and the Verilator library of the logic for d_cosim |
 | `make signoff` | `signoff run` on signoff/baceld.toml and signoff/quantizer.toml, side by side |
 
@@ -118,20 +145,22 @@ The project needs the `signoff` command, installed on the machine. `signoff run`
 
 ## CI ledger
 
-From the same run on this machine (8 cores), which took 28.3 minutes from start to both verdicts and 208 core-minutes (the user time of the whole run). The per-bench minutes are the wall time of each run summed, with the two configurations running side by side on the 8 cores, so they add up to more than the core time.
+From the same run on this machine (8 cores), which took 34.9 minutes from start to both verdicts and 242 core-minutes (the user and system time of the whole run, measured by /usr/bin/time). The per-bench minutes are the wall time of each run summed, from the times of the files in its run folder, with both configurations running side by side on the 8 cores, so they add up to more than the core time.
 
 | Bench | Runs | Minutes | Each |
 |---|---|---|---|
-| calibration (baceld) | 32 (4 corners, 8 samples) | 109 | 3.4 |
+| calibration (baceld) | 32 (4 corners, 8 samples) | 99 | 3.1 |
 | calibration (quantizer, residual only) | 8 (tt, 8 samples) | 32 | 4.0 |
-| modulator | 8 (4 corners, +0.5 and -0.5 FS) | 62 | 7.8 |
-| insitu | 8 (4 corners, 2 samples) | 21 | 2.6 |
-| settling | 5 (4 corners and the fast, hot crossing) | 13 | 2.6 |
-| ota_gain | 5 | 5.1 | 1.0 |
-| stability | 4 | 3.2 | 0.8 |
-| clocks | 4 | 0.8 | 0.2 |
-| switch_ron | 2 | 0.1 | under 0.1 |
-| walking_one | 1 | under 0.1 | under 0.1 |
-| DRC, LVS, extraction and the two planted faults | | under 1 | |
+| modulator, with the model's block simulations | 8 (4 corners, +0.5 and -0.5 FS) | 90 | 11.2 |
+| insitu | 8 (4 corners, 2 samples) | 23 | 2.8 |
+| sndr, block simulations and the model | 4 | 15 | 3.8 |
+| ota_gain | 5 (4 corners and the fast, hot crossing) | 4.7 | 0.9 |
+| settling | 5 | 3.4 | 0.7 |
+| stability | 4 | 3.1 | 0.8 |
+| flow | 1 | 1.8 | 1.8 |
+| clocks | 4 | 0.7 | 0.2 |
+| switch_ron, logic, walking_one | 4 | under 0.2 | under 0.1 |
+| planted faults (baceld) | 3 | 1.9 | |
+| DRC, LVS, extraction and the quantizer's fault | | under 1 | |
 
-The total of 208 core-minutes is above the 200 we aim for, so that a 2-core machine stays well inside the 120-minute CI limit. On 2 cores the same work would need about 104 minutes (an estimate from these figures, not a run). The calibration benches carry most of it, because each of their cycles simulates the extracted quantizer's 182 devices with clockgen and the logic.
+The total is over the 200 core-minutes that keep a 2-core machine inside the 120-minute CI limit, and the run is over the 30 minutes on 8 cores that we aim for. On 2 cores it would need about 121 minutes (the core time halved, an estimate, not a run). The model's block simulations (capacitors, OTA transfer, settling, calibration trip points, adder and noise) take about 3 core-minutes a run in the 12 runs of the modulator and sndr benches, about 38 core-minutes in all, and the calibration benches carry most of the rest. The overrun is listed in signoff/pending.
