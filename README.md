@@ -87,6 +87,8 @@ The two trim rows are the project's own and are open in signoff/pending: no trim
 
 All four planted faults were caught in the same run: the narrow transmission-gate PMOS by switch_settling (32.2 ns), the OTA current sources drawn at half length by ota1_gain (22.7 dB at slow_hot), the majority off by one in the logic by logic_bench (3819 failures), and the missing spine via of the quantizer by LVS. The comparator, adder and DAC benches in signoff/baceld.toml are design benches that no row uses, so `signoff run` reports them as not run. The datasheet (doc/datasheet.md) has the model's curves, the transistor-level DC transfer and the area.
 
+`signoff run --release`, which allows nothing to stay open, was run on both configurations on the tree of commit 282fd90 (the same circuits, benches and model). signoff/quantizer.toml ended SIGNOFF PASS. signoff/baceld.toml ended SIGNOFF FAIL, and its only failed items were trim_step and trim_range, with the figures above, so those two rows are what still stands against a release.
+
 ## Quantizer layout
 
 The quantizer is drawn by a Magic script (layout/quantizer.tcl) from the kit's own devices. One comparator cell is placed twice, the low one mirrored about a shared n-well rail. Each input pair is laid out in common centroid (A B tail B A) with a dummy at each end, and the trim units on dn lie right of the pair, mirrored by the dp-side dummies on the left. The trim units are 1.45 um wide, because the wiring on dp and dn halves the step seen on the schematic (see doc/notes/trim-width.md). The picture below is made from the built GDS by layout/picture.py.
@@ -138,9 +140,9 @@ make check               # tests: Python packages, build, unit tests, then signo
 
 ## Sign-off
 
-The project needs the `signoff` command, installed on the machine. `signoff run` runs every bench at the corners of the limits file that a configuration includes (a copy of the locked limits), holds each figure to its row, and ends with one verdict line. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failed item is listed in signoff/pending, which also lists the parts of the specification that are not built yet.
+The project needs the `signoff` command, installed on the machine. `signoff run` runs every bench at the corners of the limits file that a configuration includes (a copy of the locked limits), holds each figure to its row, and ends with one verdict line. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failed item is listed in signoff/pending, which would also list any part of the specification not yet built. Every part is built now, and the list holds the two trim rows and the CI ledger.
 
-- signoff/baceld.toml (kind models) holds every row of the specification and the project's own rows. The leaf cells are listed there, the quantizer with its layout, so every bench simulates the extracted quantizer. The integrators and the modulator are included by the decks.
+- signoff/baceld.toml (kind models) holds every row of the specification and the project's own rows. The leaf cells are listed there, the quantizer with its layout, so every bench simulates the extracted quantizer. The integrators and the modulator are included by the decks. The modulator and sndr benches are commands that write their decks from the same files, with the corner's header and netlist, and list every leaf cell in `cell`.
 - signoff/quantizer.toml (kind analog) holds the drawn quantizer alone, with DRC, LVS, capacitance extraction and the residual offset on the extracted layout. It sets `residual_only`, so its calibration bench measures the trip point at the code found and no other.
 
 ## CI ledger
@@ -163,4 +165,4 @@ From the same run on this machine (8 cores), which took 34.9 minutes from start 
 | planted faults (baceld) | 3 | 1.9 | |
 | DRC, LVS, extraction and the quantizer's fault | | under 1 | |
 
-The total is over the 200 core-minutes that keep a 2-core machine inside the 120-minute CI limit, and the run is over the 30 minutes on 8 cores that we aim for. On 2 cores it would need about 121 minutes (the core time halved, an estimate, not a run). The model's block simulations (capacitors, OTA transfer, settling, calibration trip points, adder and noise) take about 3 core-minutes a run in the 12 runs of the modulator and sndr benches, about 38 core-minutes in all, and the calibration benches carry most of the rest. The overrun is listed in signoff/pending.
+A second run of `.ci/run` on a clean clone of the same commit, held to 2 of the 8 cores by taskset with the other cores idle, was green in 109.7 minutes and 215 core-minutes, inside the 120-minute CI limit by about 10 minutes. Both totals are over the 200 core-minutes that we aim for, and the 8-core run is over the 30 minutes aimed at. The model's block simulations (capacitors, OTA transfer, settling, calibration trip points, adder and noise) take about 3 core-minutes a run in the 12 runs of the modulator and sndr benches, about 38 core-minutes in all, and the calibration benches carry most of the rest. The overrun is listed in signoff/pending.

@@ -137,4 +137,4 @@ The SNDR rows come from the behavioural model (baceld/model.py), which takes its
 ## Open items
 
 - trim_step and trim_range, as above.
-- The CI run takes 242 core-minutes and 35 minutes on 8 cores, above the 200 core-minutes and 30 minutes aimed at. The model's block simulations in the 12 runs of the modulator and sndr benches add about 38 core-minutes.
+- The CI run takes 242 core-minutes and 35 minutes on 8 cores (215 core-minutes and 110 minutes held to 2 cores), above the 200 core-minutes and 30 minutes aimed at. The model's block simulations in the 12 runs of the modulator and sndr benches add about 38 core-minutes.
