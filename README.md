@@ -165,4 +165,4 @@ From the same run on this machine (8 cores), which took 34.9 minutes from start 
 | planted faults (baceld) | 3 | 1.9 | |
 | DRC, LVS, extraction and the quantizer's fault | | under 1 | |
 
-A second run of `.ci/run` on a clean clone of the same commit, held to 2 of the 8 cores by taskset with the other cores idle, was green in 109.7 minutes and 215 core-minutes, inside the 120-minute CI limit by about 10 minutes. Both totals are over the 200 core-minutes that we aim for, and the 8-core run is over the 30 minutes aimed at. The model's block simulations (capacitors, OTA transfer, settling, calibration trip points, adder and noise) take about 3 core-minutes a run in the 12 runs of the modulator and sndr benches, about 38 core-minutes in all, and the calibration benches carry most of the rest. The overrun is listed in signoff/pending.
+A second run of `.ci/run` on a clean clone of the same commit, held to 2 of the 8 cores by taskset, was green in 109.7 minutes and 215 core-minutes, inside the 120-minute CI limit by about 10 minutes. For its first 48 minutes the other six cores ran the release runs described under Results, so it was not alone on the machine. Both totals are over the 200 core-minutes that we aim for, and the 8-core run is over the 30 minutes aimed at. The model's block simulations (capacitors, OTA transfer, settling, calibration trip points, adder and noise) take about 3 core-minutes a run in the 12 runs of the modulator and sndr benches, about 38 core-minutes in all, and the calibration benches carry most of the rest. The overrun is listed in signoff/pending.
