@@ -16,13 +16,17 @@ bkelvin kelvin 0 v=temper + 273.15
 
 * CLOCK AND RESET
 * clk high freezes clockgen in phase 1, and the control script drops it for phase 2
-vclk clk 0 {vdd}
+vclk clk_source 0 {vdd}
+rclk clk_source clk 50
 xclock clk p1 p1d p2 p2d pc vdd 0 clockgen
-vrst rst 0 0
+vrst rst_source 0 0
+rrst rst_source rst 50
 
 * INPUT AND DAC CODE
-vinp vinp 0 dc 0.9 ac 1
-vinn vinn 0 0.9
+vinp vinp_source 0 dc 0.9 ac 1
+vinn vinn_source 0 0.9
+rinp vinp_source vinp 100
+rinn vinn_source vinn 100
 vup up 0 0
 vdn dn 0 0
 
@@ -72,16 +76,16 @@ ecs1p cs1_half 0 xint1.xnetwork.rightp xint1.xnetwork.leftp 1
 ecs1 cs1 cs1_half xint1.xnetwork.rightn xint1.xnetwork.leftn -1
 ecd1p cd1_half 0 xdac.rp xdac.lp 1
 ecd1 cd1 cd1_half xdac.rn xdac.ln -1
-* The charge that phase 2 leaves follows the voltage across Ci1, not x1 alone, so that is the output.
-eci1p ci1_half 0 x1p sum1p 1
-eci1 ci1 ci1_half x1n sum1n -1
+* The charge that phase 2 moves into Ci1 is the charge that leaves Cs1 and Cd1, read in volts across Cs1.
+* Cd1 equals Cs1 (both 22.2 um squares), so the two voltages add.
+bcharge charge 0 v = v(cs1) + v(cd1)
 
 .control
 foreach phase 1 2
   if $phase = 1
     set runs = ( op cs1 cd1 )
   else
-    set runs = ( op ci1 )
+    set runs = ( op charge inband )
   end
   foreach run $runs
     * Each analysis starts from a freshly loaded circuit, so every operating point is found from
@@ -136,7 +140,18 @@ foreach phase 1 2
     else
 
       * NOISE
-      noise v($run) vinp dec 20 1 100g
+      * The wideband part of phase 2 is sampled and spreads over the Nyquist band. Its part inside the signal
+      * band, where OTA1's flicker lies, is taken over the band alone and kept apart.
+      if $phase = 1
+        noise v($run) vinp dec 20 1 100g
+      else
+        strcmp inside "$run" "inband"
+        if $inside = 0
+          noise v(charge) vinp dec 20 100 250k
+        else
+          noise v(charge) vinp dec 20 250k 100g
+        end
+      end
       let total = onoise_total
       if (total gt 0) and (total lt 1)
         set total_$run = "$&total"
@@ -149,14 +164,13 @@ foreach phase 1 2
 end
 
 * FIGURES
-let cd1_over_cs1 = 1
-let ci1_over_cs1 = 2
-echo "integrated noise (differential) across Cs1 $total_cs1 V, across Cd1 $total_cd1 V, across Ci1 $total_ci1 V"
+echo "integrated noise (differential): phase 1 across Cs1 $total_cs1 V and Cd1 $total_cd1 V, phase 2 charge in volts across Cs1 $total_charge V above 250 kHz and $total_inband V from 100 Hz to 250 kHz"
 echo "kT/C of 1 pF: $kt_over_c uV a side"
-let sampling_noise_uv = 1e6*sqrt($total_cs1^2 + (cd1_over_cs1*$total_cd1)^2)
-let integrating_noise_uv = 1e6*ci1_over_cs1*$total_ci1
+let sampling_noise_uv = 1e6*sqrt($total_cs1^2 + $total_cd1^2)
+let integrating_noise_uv = 1e6*$total_charge
 let sample_noise_uv = sqrt(sampling_noise_uv^2 + integrating_noise_uv^2)
-let inband_noise_uv = sample_noise_uv/sqrt(64)
-print sample_noise_uv sampling_noise_uv integrating_noise_uv inband_noise_uv
+let ota_inband_noise_uv = 1e6*$total_inband
+let inband_noise_uv = sqrt(sample_noise_uv^2/64 + ota_inband_noise_uv^2)
+print sample_noise_uv sampling_noise_uv integrating_noise_uv ota_inband_noise_uv inband_noise_uv
 .endc
 .end

@@ -1,10 +1,10 @@
 OTA1 DC gain across the differential output range, clocked CMFB running
 .param period=31.25n
-.param settle=0.5u
+.param settle=1u
 .param hold=1
-.param bottom=-0.51
+.param bottom=-0.71
 .param step=10m
-.param steps=102
+.param steps=142
 .param cm_offset=0
 .param ctrl_start=0.7
 .param servo_rate=1e9
@@ -34,9 +34,9 @@ cwirep outp 0 15f
 cwiren outn 0 15f
 
 * OUTPUT WALK
-* The level holds at -0.51 V while the common-mode loop settles, then climbs in 10 mV steps to +0.51 V,
-* one step every hold clocks, each step a 1 ns ramp at the same clock phase. The steps past each end make
-* the end chords reach -0.5 V and +0.5 V.
+* The level holds at -0.71 V while the common-mode loop settles, then climbs in 10 mV steps to +0.71 V,
+* one step every hold clocks, each step a 1 ns ramp at the same clock phase. The walk goes on past the
+* +-0.5 V range, so the table that the model reads shows where the gain collapses.
 .param step_time={hold*period}
 bcount count 0 v = min({steps}, max(0, (time - {settle})/{step_time}))
 blevel level 0 v = {bottom} + {step}*(floor(v(count)) + min(1, (v(count) - floor(v(count)))*{step_time}/1n))
@@ -113,9 +113,19 @@ while k < levels
   let k = k + 1
 end
 
-* The output must sit on every level, or the servo lost the amplifier and no chord means anything.
+* The output must sit on every level inside the range, or the servo lost the amplifier and no chord
+* there means anything. Past the range the amplifier may fall short of its level.
 let target = bottom + step*vector(levels)
-let miss = vecmax(abs(out_level - target))
+let miss = 0
+let k = 0
+while k < levels
+  if abs(target[k]) < 0.515
+    if abs(out_level[k] - target[k]) > miss
+      let miss = abs(out_level[k] - target[k])
+    end
+  end
+  let k = k + 1
+end
 if miss > 1m
   echo ota_gain: failed, the output missed its level by $&miss V
   let failed = 1

@@ -2,7 +2,8 @@ Loop stability of both integrators in both phases, Tian probe at the OTA outputs
 .param period=31.25n
 .param start=2n
 .param reset_clocks=16
-.param run_clocks=24
+.param run_clocks=64
+.param ctrl_start=0.7
 .param release={start + reset_clocks*period + 1n}
 .param stop={start + (reset_clocks + run_clocks)*period + 2n}
 
@@ -126,10 +127,21 @@ rslow8 servo8 slow8 1k
 eservo8 servo8 0 target8 xnetwork1.xsample_n.top 0
 vtarget8 target8 0 0
 
+* START
+* ctrl has no DC path, and the switched-capacitor CMFB takes over 100 clocks to bring it from where the
+* operating point leaves it. Both start at vbn, next to where they settle.
+.ic v(xota1.ctrl)={ctrl_start} v(xota2.ctrl)={ctrl_start}
+
 .options klu
 .tran 1n {stop}
 
 .control
+save v(vbn)
+tran 1n 1n
+let vbn_start = v(vbn)[0]
+alterparam ctrl_start = $&vbn_start
+reset
+
 save v(vdd) v(p1) v(p2) v(rst) v(sum1p) v(sum1n) v(xota1.ctrl) v(sum2p) v(sum2n) v(xota2.ctrl) v(xnetwork1.xsample_p.top) v(xnetwork1.xsample_n.top) v(otap1) v(otan1) v(otap2) v(otan2) i(vprobep1) i(vproben1) i(vprobep2) i(vproben2)
 set held_nodes = ( sum1p sum1n xota1.ctrl sum2p sum2n xota2.ctrl xnetwork1.xsample_p.top xnetwork1.xsample_n.top )
 set failures = 0

@@ -70,18 +70,18 @@ C {lab_pin.sym} 420 -410 0 1 {name=l35 lab=psrc}
 C {lab_pin.sym} 420 -380 0 1 {name=l36 lab=vdd}
 T {cascode density at 10 uA} 460 -390 0 0 0.2 0.2 {}
 T {NMOS SINK AND CASCODE GATES} 700 -320 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 -200 0 0 {name=MN4 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 700 -200 0 0 {name=MN4 L=5 W=18.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 -230 0 1 {name=l37 lab=vbn}
 C {lab_pin.sym} 680 -200 0 0 {name=l38 lab=vbn}
 C {lab_pin.sym} 720 -170 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} 720 -200 0 1 {name=l40 lab=vss}
 T {sink density at 10 uA} 760 -210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 -80 0 0 {name=MN5 L=2.5 W=1.45 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 -80 0 0 {name=MN5 L=2.5 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 -110 0 1 {name=l41 lab=nsrc}
 C {lab_pin.sym} 980 -80 0 0 {name=l42 lab=vbnc}
 C {lab_pin.sym} 1020 -50 0 1 {name=l43 lab=vss}
 C {lab_pin.sym} 1020 -80 0 1 {name=l44 lab=vss}
-T {triode, sets the fold nodes near 0.23 V} 1060 -90 0 0 0.2 0.2 {}
+T {triode, sets the fold nodes near 0.31 V} 1060 -90 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 -200 0 0 {name=MN6 L=1 W=4.34 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 -230 0 1 {name=l45 lab=vbnc}
 C {lab_pin.sym} 980 -200 0 0 {name=l46 lab=vbnc}
@@ -104,7 +104,7 @@ C {lab_pin.sym} 1480 -200 0 0 {name=l105 lab=vbnc}
 C {lab_pin.sym} 1520 -170 0 1 {name=l106 lab=frep}
 C {lab_pin.sym} 1520 -200 0 1 {name=l107 lab=vss}
 T {OTA cascode density} 1540 -240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 -80 0 0 {name=MN8 L=1 W=4.1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 -80 0 0 {name=MN8 L=5 W=18.65 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 -110 0 1 {name=l108 lab=frep}
 C {lab_pin.sym} 1480 -80 0 0 {name=l109 lab=vbn}
 C {lab_pin.sym} 1520 -50 0 1 {name=l110 lab=vss}
@@ -116,7 +116,7 @@ C {lab_pin.sym} 1780 -200 0 0 {name=l113 lab=qref}
 C {lab_pin.sym} 1820 -230 0 1 {name=l114 lab=srep}
 C {lab_pin.sym} 1820 -200 0 1 {name=l115 lab=srep}
 T {input pair density, body at the source} 1840 -240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 -80 0 0 {name=MN9 L=1 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 -80 0 0 {name=MN9 L=5 W=11.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 -110 0 1 {name=l116 lab=qref}
 C {lab_pin.sym} 1780 -80 0 0 {name=l117 lab=vbn}
 C {lab_pin.sym} 1820 -50 0 1 {name=l118 lab=vss}
@@ -140,7 +140,7 @@ C {lab_pin.sym} 2380 -200 0 0 {name=l129 lab=ybuf}
 C {lab_pin.sym} 2420 -170 0 1 {name=l130 lab=vcmi}
 C {lab_pin.sym} 2420 -200 0 1 {name=l131 lab=vss}
 T {follower keeps vcmi low impedance} 2440 -240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 -80 0 0 {name=MN12 L=1 W=0.85 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 -80 0 0 {name=MN12 L=5 W=3.87 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2420 -110 0 1 {name=l132 lab=vcmi}
 C {lab_pin.sym} 2380 -80 0 0 {name=l133 lab=vbn}
 C {lab_pin.sym} 2420 -50 0 1 {name=l134 lab=vss}

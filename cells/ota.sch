@@ -36,35 +36,35 @@ C {lab_pin.sym} 180 -380 0 0 {name=l10 lab=inn}
 C {lab_pin.sym} 220 -410 0 1 {name=l11 lab=tail}
 C {lab_pin.sym} 220 -380 0 1 {name=l12 lab=tail}
 T {FOLDING SINKS AND NMOS CASCODES} -200 -260 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} -200 40 0 0 {name=MN3 L=1 W=80 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -200 40 0 0 {name=MN3 L=5 W=500 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -180 10 0 1 {name=l13 lab=foldn}
 C {lab_pin.sym} -220 40 0 0 {name=l14 lab=vbn}
 C {lab_pin.sym} -180 70 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} -180 40 0 1 {name=l16 lab=vss}
-T {fixed two thirds of the 300 uA fold current} -140 30 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 40 0 0 {name=MN4 L=1 W=80 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {about 270 uA, L 5 so the pair sets the flicker noise, low vdsat keeps Cgd small at the fold} -140 30 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 40 0 0 {name=MN4 L=5 W=500 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 10 0 1 {name=l17 lab=foldp}
 C {lab_pin.sym} 180 40 0 0 {name=l18 lab=vbn}
 C {lab_pin.sym} 220 70 0 1 {name=l19 lab=vss}
 C {lab_pin.sym} 220 40 0 1 {name=l20 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} -200 180 0 0 {name=MN7 L=1 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -200 180 0 0 {name=MN7 L=3 W=30 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -180 150 0 1 {name=l21 lab=foldn}
 C {lab_pin.sym} -220 180 0 0 {name=l22 lab=ctrl}
 C {lab_pin.sym} -180 210 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} -180 180 0 1 {name=l24 lab=vss}
-T {CMFB third, small gate load on ctrl} -140 170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 180 0 0 {name=MN8 L=1 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {CMFB tenth, L 3 keeps its flicker and its load on ctrl small} -140 170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 180 0 0 {name=MN8 L=3 W=30 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 150 0 1 {name=l25 lab=foldp}
 C {lab_pin.sym} 180 180 0 0 {name=l26 lab=ctrl}
 C {lab_pin.sym} 220 210 0 1 {name=l27 lab=vss}
 C {lab_pin.sym} 220 180 0 1 {name=l28 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} -200 -100 0 0 {name=MN5 L=1 W=40 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -200 -100 0 0 {name=MN5 L=0.5 W=80 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -180 -130 0 1 {name=l29 lab=outn}
 C {lab_pin.sym} -220 -100 0 0 {name=l30 lab=vbnc}
 C {lab_pin.sym} -180 -70 0 1 {name=l31 lab=foldn}
 C {lab_pin.sym} -180 -100 0 1 {name=l32 lab=vss}
-T {L 1 for gm ro at the 0.65 V end of the swing} -140 -110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 -100 0 0 {name=MN6 L=1 W=40 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {short and wide, so the fold pole clears the long sinks and the 0.65 V end keeps vdsat} -140 -110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -100 0 0 {name=MN6 L=0.5 W=80 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 -130 0 1 {name=l33 lab=outp}
 C {lab_pin.sym} 180 -100 0 0 {name=l34 lab=vbnc}
 C {lab_pin.sym} 220 -70 0 1 {name=l35 lab=foldp}
@@ -211,25 +211,3 @@ C {lab_pin.sym} 1370 670 0 1 {name=l137 lab=p2b}
 C {lab_pin.sym} 1330 700 0 0 {name=l138 lab=p2}
 C {lab_pin.sym} 1370 730 0 1 {name=l139 lab=vss}
 C {lab_pin.sym} 1370 700 0 1 {name=l140 lab=vss}
-T {Estimated wire loads} -200 520 0 0 0.3 0.3 {}
-C {capa.sym} -200 620 0 0 {name=Cw1 m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} -200 590 0 1 {name=l141 lab=outp}
-C {lab_pin.sym} -200 650 0 1 {name=l142 lab=vss}
-C {capa.sym} -80 620 0 0 {name=Cw2 m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} -80 590 0 1 {name=l143 lab=outn}
-C {lab_pin.sym} -80 650 0 1 {name=l144 lab=vss}
-C {capa.sym} 40 620 0 0 {name=Cw3 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 40 590 0 1 {name=l145 lab=inp}
-C {lab_pin.sym} 40 650 0 1 {name=l146 lab=vss}
-C {capa.sym} 160 620 0 0 {name=Cw4 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 160 590 0 1 {name=l147 lab=inn}
-C {lab_pin.sym} 160 650 0 1 {name=l148 lab=vss}
-C {capa.sym} 280 620 0 0 {name=Cw5 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 280 590 0 1 {name=l149 lab=ctrl}
-C {lab_pin.sym} 280 650 0 1 {name=l150 lab=vss}
-C {capa.sym} 400 620 0 0 {name=Cw6 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 400 590 0 1 {name=l151 lab=p1}
-C {lab_pin.sym} 400 650 0 1 {name=l152 lab=vss}
-C {capa.sym} 520 620 0 0 {name=Cw7 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 520 590 0 1 {name=l153 lab=p2}
-C {lab_pin.sym} 520 650 0 1 {name=l154 lab=vss}
