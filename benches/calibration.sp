@@ -75,12 +75,19 @@ set wr_vecnames
 * One transient carries the search and every trial after it. It stops in phase 1 of each cycle, where the
 * bench changes its sources with alter and resumes, so no trial pays for a new operating point.
 let period = 31.25n
-let next = 47*period + 2n
+let next = 43*period + 2n
 stop when time > $&next
+save v(p1) v(rst_n) v(cal_done) v(qh) v(ql) v(vdd) v(pc) v(yhp) v(yhn) v(ylp) v(yln) v(trimh4) v(trimh3) v(trimh2) v(trimh1) v(trimh0) v(triml4) v(triml3) v(triml2) v(triml1) v(triml0)
 tran 1n 10u
 let supply = v(vdd)[0]
 let half = supply/2
 let now = length(time) - 1
+
+* The logic raises cal_done 40 clocks after release, one clock before this stop.
+if v(cal_done)[now] < half
+  echo "calibration: cal_done had not risen when the bisection was due"
+  quit 1
+end
 let found_h = 0
 let found_l = 0
 let weight = 16
@@ -99,12 +106,15 @@ echo "bisection $&next" >> found.dat
 echo "" > trips.dat
 
 * TRIP POINTS
-* Codes in order: the one found, the next one up, the major carry (16 and 15), then the ends. The first
-* window reaches 3 mV either side of zero, the next is centred one typical step up, and the rest are centred
-* where the slope between the first two puts them, reaching 3 mV plus 30 % of the distance. A window that
-* missed its trip point is tried once more at twice the reach. Every window opens with two decisions of
-* opposite sign, and the trials themselves fall on both sides, so each trial follows decisions of both
-* signs as in operation. With residual_only set, only the code found is measured.
+* Codes in order: the one found, the next one up, the major carry (16 and 15), then the ends. The window of
+* the code found reaches 3 mV either side of zero and code 16 is aimed along the slope, reaching 3 mV plus
+* 30 % of the distance, both in five halvings (0.19 mV). The next code up and code 15 lie one step from a
+* measured trip point, so 1.5 mV and four halvings give the same resolution. The linear trim keeps the ends
+* close to the chord, so their windows reach 2 mV plus 15 % of the distance in four halvings (about 0.6 mV).
+* A window that missed its trip point is tried once more at twice the reach with one halving more. Every
+* window opens with two decisions of opposite sign, and the trials themselves fall on both sides, so each
+* trial follows decisions of both signs as in operation. With residual_only set, only the code found is
+* measured.
 alter vmode dc=1
 let codes_h = vector(6)
 let codes_l = vector(6)
@@ -126,8 +136,15 @@ if $?residual_only
 end
 let trips_h = vector(6)*0
 let trips_l = vector(6)*0
-let slope_h = 1.7m
-let slope_l = 1.7m
+let halvings = vector(6)
+let halvings[0] = 5
+let halvings[1] = 4
+let halvings[2] = 5
+let halvings[3] = 4
+let halvings[4] = 4
+let halvings[5] = 4
+let slope_h = 1.45m
+let slope_l = 1.45m
 let history = 20m
 let level = 0
 let index = 0
@@ -163,6 +180,18 @@ while index < code_count
   let centre_l = trips_l[0] + slope_l*(code_l - found_l)
   let reach_h = 3m + 0.3*abs(slope_h*(code_h - found_h))*(index gt 1)
   let reach_l = 3m + 0.3*abs(slope_l*(code_l - found_l))*(index gt 1)
+  if (index = 1) or (index = 3)
+    let reach_h = 1.5m
+    let reach_l = 1.5m
+  end
+  if index = 3
+    let centre_h = trips_h[2] - slope_h
+    let centre_l = trips_l[2] - slope_l
+  end
+  if index > 3
+    let reach_h = 2m + 0.15*abs(slope_h*(code_h - found_h))
+    let reach_l = 2m + 0.15*abs(slope_l*(code_l - found_l))
+  end
   let found_both_h = repeated
   let found_both_l = repeated
   let attempt = repeated*2
@@ -191,8 +220,7 @@ while index < code_count
       resume
     end
 
-    * five halvings, 0.2 mV near the code found and about 0.5 mV at the ends
-    let trials = 5
+    let trials = halvings[index] + attempt
     let trial = 0
     while trial < trials
       let middle_h = (low_h + high_h)/2

@@ -32,6 +32,12 @@ xq yhp yhn ylp yln pc b4 b3 b2 b1 b0 b4 b3 b2 b1 b0 qh ql vdd 0 quantizer
 xcqh qh 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xcql ql 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
+* Each trial starts from a new operating point, where the NOR latches could settle anywhere and then kick
+* dp and dn by millivolts through the wiring as they resolve. Both are therefore set low at the operating
+* point. Trapezoidal integration also moved decisions near balance, so gear is used as on the calibration bench.
+.ic v(qh)=0 v(ql)=0
+.option method=gear
+
 .control
 set num_threads=1
 save qh ql vdd

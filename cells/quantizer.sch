@@ -75,45 +75,6 @@ C {lab_pin.sym} 1620 30 0 1 {name=l41 lab=hi_dn}
 C {lab_pin.sym} 1580 0 0 0 {name=l42 lab=pc}
 C {lab_pin.sym} 1620 -30 0 1 {name=l43 lab=vdd}
 C {lab_pin.sym} 1620 0 0 1 {name=l44 lab=vdd}
-T {TRIM (MOS varactors, cap off when a bit is high)} 1000 140 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 300 0 0 {name=M12 L=0.15 W=1.45 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1020 270 0 1 {name=l45 lab=trimh[0]}
-C {lab_pin.sym} 980 300 0 0 {name=l46 lab=hi_dn}
-C {lab_pin.sym} 1020 330 0 1 {name=l47 lab=trimh[0]}
-C {lab_pin.sym} 1020 300 0 1 {name=l48 lab=vss}
-T {1.45 um unit: on the extracted layout wider units add no range, while the step keeps growing} 1060 290 0 0 0.2 0.2 {}
-T {bit k is the unit gate with mult = 2^k, so every unit has the same edge capacitance and the carry steps stay even} 1060 320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 500 0 0 {name=M13 L=0.15 W=1.45 nf=1 mult=15 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1020 470 0 1 {name=l49 lab=vss}
-C {lab_pin.sym} 980 500 0 0 {name=l50 lab=hi_dp}
-C {lab_pin.sym} 1020 530 0 1 {name=l51 lab=vss}
-C {lab_pin.sym} 1020 500 0 1 {name=l52 lab=vss}
-T {held at code 16} 1060 490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 300 0 0 {name=M14 L=0.15 W=1.45 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 270 0 1 {name=l53 lab=trimh[1]}
-C {lab_pin.sym} 1180 300 0 0 {name=l54 lab=hi_dn}
-C {lab_pin.sym} 1220 330 0 1 {name=l55 lab=trimh[1]}
-C {lab_pin.sym} 1220 300 0 1 {name=l56 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 300 0 0 {name=M18 L=0.15 W=1.45 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1620 270 0 1 {name=l69 lab=trimh[2]}
-C {lab_pin.sym} 1580 300 0 0 {name=l70 lab=hi_dn}
-C {lab_pin.sym} 1620 330 0 1 {name=l71 lab=trimh[2]}
-C {lab_pin.sym} 1620 300 0 1 {name=l72 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 300 0 0 {name=M26 L=0.15 W=1.45 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2420 270 0 1 {name=l101 lab=trimh[3]}
-C {lab_pin.sym} 2380 300 0 0 {name=l102 lab=hi_dn}
-C {lab_pin.sym} 2420 330 0 1 {name=l103 lab=trimh[3]}
-C {lab_pin.sym} 2420 300 0 1 {name=l104 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 4000 300 0 0 {name=M42 L=0.15 W=1.45 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 4020 270 0 1 {name=l165 lab=trimh[4]}
-C {lab_pin.sym} 3980 300 0 0 {name=l166 lab=hi_dn}
-C {lab_pin.sym} 4020 330 0 1 {name=l167 lab=trimh[4]}
-C {lab_pin.sym} 4020 300 0 1 {name=l168 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 4000 500 0 0 {name=M43 L=0.15 W=1.45 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 4020 470 0 1 {name=l169 lab=vdd}
-C {lab_pin.sym} 3980 500 0 0 {name=l170 lab=hi_dp}
-C {lab_pin.sym} 4020 530 0 1 {name=l171 lab=vdd}
-C {lab_pin.sym} 4020 500 0 1 {name=l172 lab=vss}
 T {SR LATCH} 7600 -60 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 7600 0 0 0 {name=M74 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 7620 30 0 1 {name=l293 lab=hi_set}
@@ -230,42 +191,6 @@ C {lab_pin.sym} 1620 1230 0 1 {name=l397 lab=lo_dn}
 C {lab_pin.sym} 1580 1200 0 0 {name=l398 lab=pc}
 C {lab_pin.sym} 1620 1170 0 1 {name=l399 lab=vdd}
 C {lab_pin.sym} 1620 1200 0 1 {name=l400 lab=vdd}
-T {TRIM (MOS varactors, cap off when a bit is high)} 1000 1340 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 1500 0 0 {name=M101 L=0.15 W=1.45 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1020 1470 0 1 {name=l401 lab=triml[0]}
-C {lab_pin.sym} 980 1500 0 0 {name=l402 lab=lo_dn}
-C {lab_pin.sym} 1020 1530 0 1 {name=l403 lab=triml[0]}
-C {lab_pin.sym} 1020 1500 0 1 {name=l404 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 1700 0 0 {name=M102 L=0.15 W=1.45 nf=1 mult=15 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1020 1670 0 1 {name=l405 lab=vss}
-C {lab_pin.sym} 980 1700 0 0 {name=l406 lab=lo_dp}
-C {lab_pin.sym} 1020 1730 0 1 {name=l407 lab=vss}
-C {lab_pin.sym} 1020 1700 0 1 {name=l408 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 1500 0 0 {name=M103 L=0.15 W=1.45 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 1470 0 1 {name=l409 lab=triml[1]}
-C {lab_pin.sym} 1180 1500 0 0 {name=l410 lab=lo_dn}
-C {lab_pin.sym} 1220 1530 0 1 {name=l411 lab=triml[1]}
-C {lab_pin.sym} 1220 1500 0 1 {name=l412 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 1500 0 0 {name=M107 L=0.15 W=1.45 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1620 1470 0 1 {name=l425 lab=triml[2]}
-C {lab_pin.sym} 1580 1500 0 0 {name=l426 lab=lo_dn}
-C {lab_pin.sym} 1620 1530 0 1 {name=l427 lab=triml[2]}
-C {lab_pin.sym} 1620 1500 0 1 {name=l428 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 1500 0 0 {name=M115 L=0.15 W=1.45 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2420 1470 0 1 {name=l457 lab=triml[3]}
-C {lab_pin.sym} 2380 1500 0 0 {name=l458 lab=lo_dn}
-C {lab_pin.sym} 2420 1530 0 1 {name=l459 lab=triml[3]}
-C {lab_pin.sym} 2420 1500 0 1 {name=l460 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 4000 1500 0 0 {name=M131 L=0.15 W=1.45 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 4020 1470 0 1 {name=l521 lab=triml[4]}
-C {lab_pin.sym} 3980 1500 0 0 {name=l522 lab=lo_dn}
-C {lab_pin.sym} 4020 1530 0 1 {name=l523 lab=triml[4]}
-C {lab_pin.sym} 4020 1500 0 1 {name=l524 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 4000 1700 0 0 {name=M132 L=0.15 W=1.45 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 4020 1670 0 1 {name=l525 lab=vdd}
-C {lab_pin.sym} 3980 1700 0 0 {name=l526 lab=lo_dp}
-C {lab_pin.sym} 4020 1730 0 1 {name=l527 lab=vdd}
-C {lab_pin.sym} 4020 1700 0 1 {name=l528 lab=vss}
 T {SR LATCH} 7600 1140 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 7600 1200 0 0 {name=M163 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 7620 1230 0 1 {name=l649 lab=lo_set}
@@ -327,3 +252,209 @@ C {lab_pin.sym} 8180 1570 0 1 {name=l693 lab=lo_qb}
 C {lab_pin.sym} 8140 1600 0 0 {name=l694 lab=ql}
 C {lab_pin.sym} 8180 1630 0 1 {name=l695 lab=vss}
 C {lab_pin.sym} 8180 1600 0 1 {name=l696 lab=vss}
+T {TRIM (low-Vt MOS varactors, each bit moves its units between dn and dp)} 1000 140 0 0 0.3 0.3 {}
+T {bit k is the unit with mult = 2^k on each node, so dp + dn stays constant and the trim balances at 15.5} 1000 180 0 0 0.2 0.2 {}
+T {low-Vt units stay inverted while dp and dn fall, so their mismatch moves the steps far less than nfet_01v8 units of the same size} 1000 210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 300 0 0 {name=M201 L=0.15 W=0.46 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1020 270 0 1 {name=l1001 lab=trimh[0]}
+C {lab_pin.sym} 980 300 0 0 {name=l1002 lab=hi_dn}
+C {lab_pin.sym} 1020 330 0 1 {name=l1003 lab=trimh[0]}
+C {lab_pin.sym} 1020 300 0 1 {name=l1004 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 500 0 0 {name=M202 L=0.15 W=0.46 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1020 470 0 1 {name=l1005 lab=hi_trimb0}
+C {lab_pin.sym} 980 500 0 0 {name=l1006 lab=hi_dp}
+C {lab_pin.sym} 1020 530 0 1 {name=l1007 lab=hi_trimb0}
+C {lab_pin.sym} 1020 500 0 1 {name=l1008 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 700 0 0 {name=M203 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 730 0 1 {name=l1009 lab=hi_trimb0}
+C {lab_pin.sym} 980 700 0 0 {name=l1010 lab=trimh[0]}
+C {lab_pin.sym} 1020 670 0 1 {name=l1011 lab=vdd}
+C {lab_pin.sym} 1020 700 0 1 {name=l1012 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 900 0 0 {name=M204 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 870 0 1 {name=l1013 lab=hi_trimb0}
+C {lab_pin.sym} 980 900 0 0 {name=l1014 lab=trimh[0]}
+C {lab_pin.sym} 1020 930 0 1 {name=l1015 lab=vss}
+C {lab_pin.sym} 1020 900 0 1 {name=l1016 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 300 0 0 {name=M205 L=0.15 W=0.46 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1420 270 0 1 {name=l1017 lab=trimh[1]}
+C {lab_pin.sym} 1380 300 0 0 {name=l1018 lab=hi_dn}
+C {lab_pin.sym} 1420 330 0 1 {name=l1019 lab=trimh[1]}
+C {lab_pin.sym} 1420 300 0 1 {name=l1020 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 500 0 0 {name=M206 L=0.15 W=0.46 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1420 470 0 1 {name=l1021 lab=hi_trimb1}
+C {lab_pin.sym} 1380 500 0 0 {name=l1022 lab=hi_dp}
+C {lab_pin.sym} 1420 530 0 1 {name=l1023 lab=hi_trimb1}
+C {lab_pin.sym} 1420 500 0 1 {name=l1024 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 700 0 0 {name=M207 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1420 730 0 1 {name=l1025 lab=hi_trimb1}
+C {lab_pin.sym} 1380 700 0 0 {name=l1026 lab=trimh[1]}
+C {lab_pin.sym} 1420 670 0 1 {name=l1027 lab=vdd}
+C {lab_pin.sym} 1420 700 0 1 {name=l1028 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 900 0 0 {name=M208 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1420 870 0 1 {name=l1029 lab=hi_trimb1}
+C {lab_pin.sym} 1380 900 0 0 {name=l1030 lab=trimh[1]}
+C {lab_pin.sym} 1420 930 0 1 {name=l1031 lab=vss}
+C {lab_pin.sym} 1420 900 0 1 {name=l1032 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 300 0 0 {name=M209 L=0.15 W=0.46 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1820 270 0 1 {name=l1033 lab=trimh[2]}
+C {lab_pin.sym} 1780 300 0 0 {name=l1034 lab=hi_dn}
+C {lab_pin.sym} 1820 330 0 1 {name=l1035 lab=trimh[2]}
+C {lab_pin.sym} 1820 300 0 1 {name=l1036 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 500 0 0 {name=M210 L=0.15 W=0.46 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1820 470 0 1 {name=l1037 lab=hi_trimb2}
+C {lab_pin.sym} 1780 500 0 0 {name=l1038 lab=hi_dp}
+C {lab_pin.sym} 1820 530 0 1 {name=l1039 lab=hi_trimb2}
+C {lab_pin.sym} 1820 500 0 1 {name=l1040 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 700 0 0 {name=M211 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 730 0 1 {name=l1041 lab=hi_trimb2}
+C {lab_pin.sym} 1780 700 0 0 {name=l1042 lab=trimh[2]}
+C {lab_pin.sym} 1820 670 0 1 {name=l1043 lab=vdd}
+C {lab_pin.sym} 1820 700 0 1 {name=l1044 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 900 0 0 {name=M212 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 870 0 1 {name=l1045 lab=hi_trimb2}
+C {lab_pin.sym} 1780 900 0 0 {name=l1046 lab=trimh[2]}
+C {lab_pin.sym} 1820 930 0 1 {name=l1047 lab=vss}
+C {lab_pin.sym} 1820 900 0 1 {name=l1048 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2200 300 0 0 {name=M213 L=0.15 W=0.46 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2220 270 0 1 {name=l1049 lab=trimh[3]}
+C {lab_pin.sym} 2180 300 0 0 {name=l1050 lab=hi_dn}
+C {lab_pin.sym} 2220 330 0 1 {name=l1051 lab=trimh[3]}
+C {lab_pin.sym} 2220 300 0 1 {name=l1052 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2200 500 0 0 {name=M214 L=0.15 W=0.46 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2220 470 0 1 {name=l1053 lab=hi_trimb3}
+C {lab_pin.sym} 2180 500 0 0 {name=l1054 lab=hi_dp}
+C {lab_pin.sym} 2220 530 0 1 {name=l1055 lab=hi_trimb3}
+C {lab_pin.sym} 2220 500 0 1 {name=l1056 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 700 0 0 {name=M215 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2220 730 0 1 {name=l1057 lab=hi_trimb3}
+C {lab_pin.sym} 2180 700 0 0 {name=l1058 lab=trimh[3]}
+C {lab_pin.sym} 2220 670 0 1 {name=l1059 lab=vdd}
+C {lab_pin.sym} 2220 700 0 1 {name=l1060 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 900 0 0 {name=M216 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2220 870 0 1 {name=l1061 lab=hi_trimb3}
+C {lab_pin.sym} 2180 900 0 0 {name=l1062 lab=trimh[3]}
+C {lab_pin.sym} 2220 930 0 1 {name=l1063 lab=vss}
+C {lab_pin.sym} 2220 900 0 1 {name=l1064 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2600 300 0 0 {name=M217 L=0.15 W=0.46 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2620 270 0 1 {name=l1065 lab=trimh[4]}
+C {lab_pin.sym} 2580 300 0 0 {name=l1066 lab=hi_dn}
+C {lab_pin.sym} 2620 330 0 1 {name=l1067 lab=trimh[4]}
+C {lab_pin.sym} 2620 300 0 1 {name=l1068 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2600 500 0 0 {name=M218 L=0.15 W=0.46 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2620 470 0 1 {name=l1069 lab=hi_trimb4}
+C {lab_pin.sym} 2580 500 0 0 {name=l1070 lab=hi_dp}
+C {lab_pin.sym} 2620 530 0 1 {name=l1071 lab=hi_trimb4}
+C {lab_pin.sym} 2620 500 0 1 {name=l1072 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2600 700 0 0 {name=M219 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2620 730 0 1 {name=l1073 lab=hi_trimb4}
+C {lab_pin.sym} 2580 700 0 0 {name=l1074 lab=trimh[4]}
+C {lab_pin.sym} 2620 670 0 1 {name=l1075 lab=vdd}
+C {lab_pin.sym} 2620 700 0 1 {name=l1076 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2600 900 0 0 {name=M220 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2620 870 0 1 {name=l1077 lab=hi_trimb4}
+C {lab_pin.sym} 2580 900 0 0 {name=l1078 lab=trimh[4]}
+C {lab_pin.sym} 2620 930 0 1 {name=l1079 lab=vss}
+C {lab_pin.sym} 2620 900 0 1 {name=l1080 lab=vss}
+T {TRIM (low-Vt MOS varactors, each bit moves its units between dn and dp)} 1000 1340 0 0 0.3 0.3 {}
+T {bit k is the unit with mult = 2^k on each node, so dp + dn stays constant and the trim balances at 15.5} 1000 1380 0 0 0.2 0.2 {}
+T {low-Vt units stay inverted while dp and dn fall, so their mismatch moves the steps far less than nfet_01v8 units of the same size} 1000 1410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 1500 0 0 {name=M221 L=0.15 W=0.46 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1020 1470 0 1 {name=l1081 lab=triml[0]}
+C {lab_pin.sym} 980 1500 0 0 {name=l1082 lab=lo_dn}
+C {lab_pin.sym} 1020 1530 0 1 {name=l1083 lab=triml[0]}
+C {lab_pin.sym} 1020 1500 0 1 {name=l1084 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 1700 0 0 {name=M222 L=0.15 W=0.46 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1020 1670 0 1 {name=l1085 lab=lo_trimb0}
+C {lab_pin.sym} 980 1700 0 0 {name=l1086 lab=lo_dp}
+C {lab_pin.sym} 1020 1730 0 1 {name=l1087 lab=lo_trimb0}
+C {lab_pin.sym} 1020 1700 0 1 {name=l1088 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 1900 0 0 {name=M223 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 1930 0 1 {name=l1089 lab=lo_trimb0}
+C {lab_pin.sym} 980 1900 0 0 {name=l1090 lab=triml[0]}
+C {lab_pin.sym} 1020 1870 0 1 {name=l1091 lab=vdd}
+C {lab_pin.sym} 1020 1900 0 1 {name=l1092 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 2100 0 0 {name=M224 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 2070 0 1 {name=l1093 lab=lo_trimb0}
+C {lab_pin.sym} 980 2100 0 0 {name=l1094 lab=triml[0]}
+C {lab_pin.sym} 1020 2130 0 1 {name=l1095 lab=vss}
+C {lab_pin.sym} 1020 2100 0 1 {name=l1096 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 1500 0 0 {name=M225 L=0.15 W=0.46 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1420 1470 0 1 {name=l1097 lab=triml[1]}
+C {lab_pin.sym} 1380 1500 0 0 {name=l1098 lab=lo_dn}
+C {lab_pin.sym} 1420 1530 0 1 {name=l1099 lab=triml[1]}
+C {lab_pin.sym} 1420 1500 0 1 {name=l1100 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 1700 0 0 {name=M226 L=0.15 W=0.46 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1420 1670 0 1 {name=l1101 lab=lo_trimb1}
+C {lab_pin.sym} 1380 1700 0 0 {name=l1102 lab=lo_dp}
+C {lab_pin.sym} 1420 1730 0 1 {name=l1103 lab=lo_trimb1}
+C {lab_pin.sym} 1420 1700 0 1 {name=l1104 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 1900 0 0 {name=M227 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1420 1930 0 1 {name=l1105 lab=lo_trimb1}
+C {lab_pin.sym} 1380 1900 0 0 {name=l1106 lab=triml[1]}
+C {lab_pin.sym} 1420 1870 0 1 {name=l1107 lab=vdd}
+C {lab_pin.sym} 1420 1900 0 1 {name=l1108 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 2100 0 0 {name=M228 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1420 2070 0 1 {name=l1109 lab=lo_trimb1}
+C {lab_pin.sym} 1380 2100 0 0 {name=l1110 lab=triml[1]}
+C {lab_pin.sym} 1420 2130 0 1 {name=l1111 lab=vss}
+C {lab_pin.sym} 1420 2100 0 1 {name=l1112 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 1500 0 0 {name=M229 L=0.15 W=0.46 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1820 1470 0 1 {name=l1113 lab=triml[2]}
+C {lab_pin.sym} 1780 1500 0 0 {name=l1114 lab=lo_dn}
+C {lab_pin.sym} 1820 1530 0 1 {name=l1115 lab=triml[2]}
+C {lab_pin.sym} 1820 1500 0 1 {name=l1116 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 1700 0 0 {name=M230 L=0.15 W=0.46 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1820 1670 0 1 {name=l1117 lab=lo_trimb2}
+C {lab_pin.sym} 1780 1700 0 0 {name=l1118 lab=lo_dp}
+C {lab_pin.sym} 1820 1730 0 1 {name=l1119 lab=lo_trimb2}
+C {lab_pin.sym} 1820 1700 0 1 {name=l1120 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 1900 0 0 {name=M231 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 1930 0 1 {name=l1121 lab=lo_trimb2}
+C {lab_pin.sym} 1780 1900 0 0 {name=l1122 lab=triml[2]}
+C {lab_pin.sym} 1820 1870 0 1 {name=l1123 lab=vdd}
+C {lab_pin.sym} 1820 1900 0 1 {name=l1124 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 2100 0 0 {name=M232 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 2070 0 1 {name=l1125 lab=lo_trimb2}
+C {lab_pin.sym} 1780 2100 0 0 {name=l1126 lab=triml[2]}
+C {lab_pin.sym} 1820 2130 0 1 {name=l1127 lab=vss}
+C {lab_pin.sym} 1820 2100 0 1 {name=l1128 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2200 1500 0 0 {name=M233 L=0.15 W=0.46 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2220 1470 0 1 {name=l1129 lab=triml[3]}
+C {lab_pin.sym} 2180 1500 0 0 {name=l1130 lab=lo_dn}
+C {lab_pin.sym} 2220 1530 0 1 {name=l1131 lab=triml[3]}
+C {lab_pin.sym} 2220 1500 0 1 {name=l1132 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2200 1700 0 0 {name=M234 L=0.15 W=0.46 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2220 1670 0 1 {name=l1133 lab=lo_trimb3}
+C {lab_pin.sym} 2180 1700 0 0 {name=l1134 lab=lo_dp}
+C {lab_pin.sym} 2220 1730 0 1 {name=l1135 lab=lo_trimb3}
+C {lab_pin.sym} 2220 1700 0 1 {name=l1136 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 1900 0 0 {name=M235 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2220 1930 0 1 {name=l1137 lab=lo_trimb3}
+C {lab_pin.sym} 2180 1900 0 0 {name=l1138 lab=triml[3]}
+C {lab_pin.sym} 2220 1870 0 1 {name=l1139 lab=vdd}
+C {lab_pin.sym} 2220 1900 0 1 {name=l1140 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 2100 0 0 {name=M236 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2220 2070 0 1 {name=l1141 lab=lo_trimb3}
+C {lab_pin.sym} 2180 2100 0 0 {name=l1142 lab=triml[3]}
+C {lab_pin.sym} 2220 2130 0 1 {name=l1143 lab=vss}
+C {lab_pin.sym} 2220 2100 0 1 {name=l1144 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2600 1500 0 0 {name=M237 L=0.15 W=0.46 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2620 1470 0 1 {name=l1145 lab=triml[4]}
+C {lab_pin.sym} 2580 1500 0 0 {name=l1146 lab=lo_dn}
+C {lab_pin.sym} 2620 1530 0 1 {name=l1147 lab=triml[4]}
+C {lab_pin.sym} 2620 1500 0 1 {name=l1148 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2600 1700 0 0 {name=M238 L=0.15 W=0.46 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2620 1670 0 1 {name=l1149 lab=lo_trimb4}
+C {lab_pin.sym} 2580 1700 0 0 {name=l1150 lab=lo_dp}
+C {lab_pin.sym} 2620 1730 0 1 {name=l1151 lab=lo_trimb4}
+C {lab_pin.sym} 2620 1700 0 1 {name=l1152 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2600 1900 0 0 {name=M239 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2620 1930 0 1 {name=l1153 lab=lo_trimb4}
+C {lab_pin.sym} 2580 1900 0 0 {name=l1154 lab=triml[4]}
+C {lab_pin.sym} 2620 1870 0 1 {name=l1155 lab=vdd}
+C {lab_pin.sym} 2620 1900 0 1 {name=l1156 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2600 2100 0 0 {name=M240 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2620 2070 0 1 {name=l1157 lab=lo_trimb4}
+C {lab_pin.sym} 2580 2100 0 0 {name=l1158 lab=triml[4]}
+C {lab_pin.sym} 2620 2130 0 1 {name=l1159 lab=vss}
+C {lab_pin.sym} 2620 2100 0 1 {name=l1160 lab=vss}

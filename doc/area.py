@@ -6,11 +6,12 @@ ROOT = Path(__file__).resolve().parent.parent
 
 # Drawn area is taken as four times the gate area W L of each transistor, for diffusion, contacts and
 # spacing, and a 2 um border around each MIM plate. Both factors are assumed, not drawn, so every figure
-# here is an estimate. The quantizer is left out, because its area is read from its layout.
+# here is an estimate. The quantizer's area is the one its layout run prints, not an estimate.
 MOS_FACTOR = 4.0
 MIM_BORDER = 2.0
 CELLS = ("clockgen", "bias", "ota", "bootsw", "tgate", "dac", "adder")
 LEVELS = ("integrator1.sp", "integrator2.sp", "modulator.sp")
+LAYOUT_LOG = ROOT / "build" / "layout" / "magic.log"
 
 
 def subcircuits(text):
@@ -52,6 +53,16 @@ def total(cells, name):
     return mos, mim
 
 
+def quantizer_area(path=LAYOUT_LOG):
+    """Area of the drawn quantizer from the line that ends its layout run ('quantizer 1090.55 um2')."""
+    if not path.is_file():
+        sys.exit(f"area: {path} is missing; run make build/layout/quantizer.gds")
+    found = re.findall(r"^quantizer ([0-9.]+) um2$", path.read_text(), re.M)
+    if len(found) != 1:
+        sys.exit(f"area: {path} has {len(found)} area lines, not one")
+    return float(found[0])
+
+
 def main():
     texts = []
     for cell in CELLS:
@@ -70,6 +81,8 @@ def main():
         print(f"| {name} | {mos:.0f} | {mim:.0f} |")
     mos, mim = total(cells, "modulator")
     print(f"| modulator without the quantizer and the logic | {mos:.0f} | {mim:.0f} |")
+    print()
+    print(f"quantizer layout: {quantizer_area():.2f} um2")
 
 
 if __name__ == "__main__":

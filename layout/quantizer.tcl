@@ -1,9 +1,7 @@
 # SIZES (um)
-set trim_w 1.45                     ;# trim unit, one nfet_01v8 MOS capacitor
+set trim_w 0.46                     ;# trim unit, one nfet_01v8_lvt MOS capacitor
 set trim_l 0.15
-set trim_counts {1 2 4 8 16}        ;# units of trim bits 0 to 4 on the dn node
-set dummy_low 15                    ;# dp-node units with source and drain at vss
-set dummy_high 16                   ;# dp-node units with source and drain at vdd
+set trim_counts {1 2 4 8 16}        ;# units of trim bits 0 to 4, on dn and again on dp
 
 set pair_w 2.0                      ;# one of the two fingers of each input device
 set pair_l 1.0
@@ -159,6 +157,12 @@ proc via2 {x y} {
     rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
 }
 
+proc via3 {x y} {
+    rect metal3 [expr {$x - 0.19}] [expr {$y - 0.16}] [expr {$x + 0.19}] [expr {$y + 0.16}]
+    rect metal4 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+
 # TRACKS
 # A track is one metal2 line of a net in a channel. Its ends follow the vias placed on it.
 proc track_y {channel net} {
@@ -248,7 +252,7 @@ proc vertical {layer x y1 y2 {width 0.33}} {
 }
 
 # DEVICE CELLS
-device unit nfet_01v8 $trim_w $trim_l top
+device unit nfet_01v8_lvt $trim_w $trim_l top
 device pair nfet_01v8 $pair_w $pair_l top
 device tail nfet_01v8 $tail_w $tail_l top
 device latch_n nfet_01v8 $latch_n_w $latch_n_l top
@@ -261,8 +265,8 @@ device sr_p pfet_01v8 $sr_p_w $gate_l bottom
 
 # COMPARATOR
 # The dp half is on the left and the dn half on the right. The input pair is common centroid
-# (A B B A) about the tail device with a dummy at each end, and the trim units on dn are
-# mirrored by the dp-side dummies.
+# (A B B A) about the tail device with a dummy at each end, and the trim arrays of dn and dp
+# are mirror images.
 load comparator -silent
 set inst {}
 set marks {}
@@ -379,11 +383,10 @@ jumper pc $pc_x middle
 stack $vss_x $rail_low
 
 # TRIM ARRAYS
-# Slots are filled from the top row down, largest bit first, and leftover slots are dummies.
+# Slots are filled from the top row down, largest bit first, and leftover slots stay empty.
 # The arrays take the fewest columns that keep them under the well rail.
 set units {}
 foreach bit {4 3 2 1 0} { lappend units {*}[lrepeat [lindex $trim_counts $bit] $bit] }
-if {$dummy_low + $dummy_high != [llength $units]} { error "the dp-side dummies must equal the trim units in number" }
 lassign [dict get $dev unit gate] - - - gate_top
 lassign [dict get $dev unit diff] - diff_bottom - -
 
@@ -422,7 +425,8 @@ set slot_pitch [expr {2 * [half_width unit] + $gap}]
 set first_slot [expr {$spine + 0.415 + [lindex [dict get $dev unit right] 2]}]
 set last_slot [expr {$first_slot + ($columns - 1) * $slot_pitch}]
 
-# dn array on the right, its dp mirror on the left
+# Each bit has its units on dn (source and drain on the bit) and as many on dp (source and drain on the
+# inverted bit), so a code moves capacitance from one node to the other and dp + dn stays constant.
 foreach {side sign core_net core_channel} {dn 1 dn bottom dp -1 dp bottom} {
     set bar_y {}
     for {set r 0} {$r < $rows} {incr r} {
@@ -431,11 +435,8 @@ foreach {side sign core_net core_channel} {dn 1 dn bottom dp -1 dp bottom} {
         for {set j 0} {$j < $columns} {incr j} {
             set slot [lindex $slots [expr {$r * $columns + $j}]]
             set name trim_${side}_${r}_$j
+            if {$slot eq "dummy"} { continue }
             place $name unit [expr {$sign * ($first_slot + $j * $slot_pitch)}] [dict get $row_base $r] bottom
-            if {$slot eq "dummy"} {
-                dummy $name $rail_low
-                continue
-            }
             set last_unit $j
             set y [track_y trim_${side}_$r $slot]
             lassign [pin $name left] x1 y1 - -
@@ -457,55 +458,93 @@ foreach {side sign core_net core_channel} {dn 1 dn bottom dp -1 dp bottom} {
     mark $core_channel $core_net [expr {$sign * $spine}]
 }
 
-# Trim bits leave on the right; a bit in two rows is joined in metal3.
-set trim_end [expr {$last_slot + 1.0}]
-set join_x [expr {$trim_end}]
+# The outer edge of each array, where the bit lines and inverters begin
+set half_unit [half_width unit]
+foreach {side sign} {dn 1 dp -1} {
+    dict set array_edge $side [expr {$sign * ($last_slot + $half_unit + 0.3)}]
+}
+
+# TRIM BITS
+# The bits leave dn's array on the right, each joined across its rows by a metal3 line that also
+# carries it up to its metal4 line. The metal4 lines cross to the inverters beyond dp's array, and
+# the inverter outputs drive dp's rows. The metal4 lines run through the device bands between track
+# groups, where no metal2 lies.
+set bands {}
+for {set r 1} {$r < $rows} {incr r} {
+    lappend bands [expr {[dict get $row_base $r] + ($gate_top - $diff_bottom) / 2}]
+}
+if {[llength $bands] < 5} { error "the trim arrays have too few rows for the five metal4 lines" }
+set trim_end [expr {[dict get $array_edge dn] + 0.5}]
+set bit_x {}
+set bit_line {}
+set x [expr {$trim_end + 0.4}]
+set index 0
 set trim_label {}
 foreach bit {4 3 2 1 0} {
-    set ys {}
+    set line_y [lindex $bands $index]
+    dict set bit_line $bit $line_y
+    incr index
+    set ys [list $line_y]
     for {set r 0} {$r < $rows} {incr r} {
         if {[dict exists $row_tracks $r $bit]} {
-            mark trim_dn_$r $bit $trim_end
-            lappend ys [list $r [dict get $row_tracks $r $bit]]
+            set y [dict get $row_tracks $r $bit]
+            mark trim_dn_$r $bit $x
+            via2 $x $y
+            lappend ys $y
+            if {![dict exists $trim_label $bit]} { dict set trim_label $bit $y }
         }
     }
-    dict set trim_label $bit [lindex $ys 0 1]
-    if {[llength $ys] > 1} {
-        foreach pair $ys {
-            lassign $pair r y
-            mark trim_dn_$r $bit $join_x
-            via2 $join_x $y
-        }
-        vertical metal3 $join_x [lindex $ys 0 1] [lindex $ys end 1]
-        set join_x [expr {$join_x + 0.7}]
-    }
+    vertical metal3 $x [::tcl::mathfunc::min {*}$ys] [::tcl::mathfunc::max {*}$ys]
+    via3 $x $line_y
+    dict set bit_x $bit $x
+    set x [expr {$x + 0.7}]
 }
-set right_edge [expr {$join_x + 0.3}]
+set right_edge [expr {$x - 0.7 + 0.5}]
 
-# dp-side dummies: vss rows to the substrate rail in metal1, vdd rows to the well rail in metal3
-set low_x [expr {-($last_slot + 0.8)}]
-set high_x [expr {-($last_slot + 1.5)}]
-set low_top $rail_low
-set high_bottom 1e9
-for {set r 0} {$r < $rows} {incr r} {
-    dict for {bit y} [dict get $row_tracks $r] {
-        set index [lsearch $slots $bit]
-        if {$index < $dummy_high} {
-            mark trim_dp_$r $bit $high_x
-            via2 $high_x $y
-            set high_bottom [expr {min($high_bottom, $y)}]
-        } else {
-            mark trim_dp_$r $bit $low_x
-            via1 $low_x $y
-            set low_top [expr {max($low_top, $y)}]
+# inverters, one column a bit, n device on the substrate side and p device under the well rail
+set inverter_pitch [expr {2 * [half_width buffer_p] + 0.9}]
+set x [expr {[dict get $array_edge dp] - [half_width buffer_p] - 1.3}]
+set p_top [expr {$rail_top - 0.45}]
+foreach bit {0 1 2 3 4} {
+    set n_name inverter_n_$bit
+    set p_name inverter_p_$bit
+    place $n_name buffer_n $x 0.8 bottom
+    place $p_name buffer_p $x $p_top top
+    to_rail $n_name left $rail_low
+    to_rail $p_name left $rail_mid
+
+    # gate line from the n gate contact up to the p gate contact
+    lassign [pin $n_name gate] gx1 - gx2 gy1
+    lassign [pin $p_name gate] - gy2 - -
+    set gate_x [expr {($gx1 + $gx2) / 2}]
+    vertical metal1 $gate_x $gy1 $gy2 0.33
+
+    # output line beside it, reached from both right contacts by short straps
+    set out_x [expr {$gate_x + 0.65}]
+    lassign [pin $n_name right] x1 y1 x2 y2
+    rect metal1 $x1 $y1 [expr {$out_x + 0.16}] [expr {$y1 + 0.32}]
+    set out_bottom $y1
+    lassign [pin $p_name right] x1 y1 x2 y2
+    rect metal1 $x1 [expr {$y2 - 0.32}] [expr {$out_x + 0.16}] $y2
+    rect metal1 [expr {$out_x - 0.16}] $out_bottom [expr {$out_x + 0.16}] $y2
+    for {set r 0} {$r < $rows} {incr r} {
+        if {[dict exists $row_tracks $r $bit]} {
+            set y [dict get $row_tracks $r $bit]
+            mark trim_dp_$r $bit $out_x
+            via1 $out_x $y
         }
     }
-}
-vertical metal1 $low_x $rail_low $low_top 0.23
-vertical metal3 $high_x $high_bottom $rail_mid
-stack $high_x $rail_mid
 
-set left_edge [expr {$high_x - 0.3}]
+    # input from the bit's metal4 line
+    set line_y [dict get $bit_line $bit]
+    stack $gate_x $line_y
+    via3 $gate_x $line_y
+    rect metal3 [expr {$gate_x - 0.25}] [expr {$line_y - 0.25}] [expr {$gate_x + 0.25}] [expr {$line_y + 0.25}]
+    rect metal4 [expr {$gate_x - 0.165}] [expr {$line_y - 0.15}] [expr {[dict get $bit_x $bit] + 0.165}] [expr {$line_y + 0.15}]
+    set x [expr {$x - $inverter_pitch}]
+}
+set left_edge [expr {$x + $inverter_pitch - [half_width buffer_p] - 0.5}]
+set inverter_well [expr {[dict get $array_edge dp] - 0.9}]
 
 draw_tracks
 
@@ -516,6 +555,7 @@ rail n $left_edge $right_edge $rail_top
 set well_x [expr {$core_edge - 3.5}]
 rect nwell [expr {-$well_x}] [expr {$row_p - 0.55}] $well_x $rail_top
 rect nwell $left_edge [expr {$rail_top - 0.2}] $right_edge [expr {$rail_top + $rail_h + 0.2}]
+rect nwell $left_edge [expr {$p_top - 1.6}] $inverter_well $rail_top
 
 # QUANTIZER
 # Two comparators, the low one mirrored about the shared well rail

@@ -12,7 +12,7 @@ Inside a comparator, every transistor stands in one of two rows with its gate ve
 - Three metal2 channels carry the nets: the n drains below the n row, every gate between the rows, and the p drains above the p row. A net that appears in two channels is joined by a metal3 jumper across the rows, and each dn-side jumper is the mirror of its dp-side partner.
 - A p-tap rail runs along the bottom edge and an n-tap rail along the top edge.
 
-The trim array of dn lies to the right of the core and its dp-side dummies are its mirror image on the left. Each unit is its own device. Slots are filled from the top row down, bit 4 first, and the leftover slots are dummies tied to vss. The array takes the fewest columns that keep it under the well rail, so a change of trim_w or trim_l in the script is one edit. Each row's gates are joined by a metal1 bar, and the bars meet a metal1 spine that lands on the comparator's dp or dn track. The dn array's bit tracks leave on the right edge, where a bit that spans two rows is joined in metal3.
+The trim array of dn lies to the right of the core and the array of dp is its mirror image on the left. Each unit is its own device. Slots are filled from the top row down, bit 4 first, and the leftover slots stay empty. The array takes the fewest columns that keep it under the well rail, so a change of trim_w or trim_l in the script is one edit. Each row's gates are joined by a metal1 bar, and the bars meet a metal1 spine that lands on the comparator's dp or dn track. The trim bits leave dn's array on the right, where each is joined across its rows in metal3 and climbs to a metal4 line. The metal4 lines cross the cell through the device bands of the arrays to five inverters beyond dp's array, whose outputs drive dp's rows.
 
 ## Results
 

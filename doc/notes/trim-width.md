@@ -10,4 +10,4 @@ On the drawn quantizer the wiring on dp and dn (about 17 fF each) is as large as
 
 The range stops growing past about 1.5 um, because the units add to the capacitance of the node they trim, while the step keeps growing. The project's rows ask for a range of 16 mV or more and a step of 2 mV or less, and no width meets both, so we keep 1.45 um and list both rows as open. The residual offset stays under half of the specification's 3 mV at every width, and the raw offsets seen over 32 samples were at most 6 mV, well inside the range.
 
-A sixth trim bit, or a trim array on both dp and dn so that each unit trims against the opposite node, would widen the range without a larger step. Neither was tried.
+A sixth trim bit, or a trim array on both dp and dn so that each unit trims against the opposite node, would widen the range without a larger step. The arrays on both nodes were drawn later with low-Vt units and meet both rows (doc/notes/trim-units.md).
