@@ -151,6 +151,18 @@ def samples_at(time, signal, instants):
     return np.interp(instants, time, signal)
 
 
+def phase_ends(starts, ends):
+    """For each start, the first end that follows it."""
+    ends = np.asarray(ends, dtype=float)
+    found = []
+    for start in np.asarray(starts, dtype=float):
+        later = ends[ends > start]
+        if later.size == 0:
+            raise RecordError(f"no phase end follows the edge at {start:.4g} s")
+        found.append(later[0])
+    return np.array(found)
+
+
 def read_codes(time, code1, code0, edges, vdd):
     """Output codes of the cycles that start at the given p1 edges.
 
@@ -171,6 +183,29 @@ def average_power(time, energy, start, finish):
         raise RecordError("the power window ends before it starts")
     begin, end = samples_at(time, energy, [start, finish])
     return float((end - begin) / (finish - start))
+
+
+def finite(values):
+    values = np.asarray(values, dtype=float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise RecordError("no finite values to take a figure from")
+    return values
+
+
+def lowest(values):
+    return float(finite(values).min())
+
+
+def rms_and_peak(values):
+    """Root mean square, offset included, and largest magnitude."""
+    values = finite(values)
+    return float(np.sqrt(np.mean(values ** 2))), float(np.abs(values).max())
+
+
+def relative_error_pct(value, reference):
+    if not reference > 0 or not math.isfinite(value):
+        raise RecordError(f"cannot compare {value:g} with a reference of {reference:g}")
+    return abs(value - reference) / reference * 100.0
 
 
 def worst(values):

@@ -29,7 +29,7 @@ def tone(points, tone_bin, amplitude, phase=0.0):
 
 # RECORDS
 def read_record(path, points=POINTS):
-    """Output codes written one a line, with blank lines and # comments skipped."""
+    """Output codes (-1, 0, +1) written one a line, with blank lines and # comments skipped."""
     path = Path(path)
     if not path.is_file():
         raise RecordError(f"{path}: record is missing")
@@ -44,6 +44,8 @@ def read_record(path, points=POINTS):
             raise RecordError(f"{path}: line {number} is garbled: {line[:60]!r}") from None
         if not math.isfinite(value):
             raise RecordError(f"{path}: line {number} is garbled: {line[:60]!r}")
+        if value not in (-1.0, 0.0, 1.0):
+            raise RecordError(f"{path}: line {number} holds {text[:20]}, which is no output code")
         values.append(value)
     if not values:
         raise RecordError(f"{path}: record is empty")
@@ -137,8 +139,10 @@ def power_spectrum(record):
     return spectrum / 0.5
 
 
-def sndr_db(record, tone_bin, osr):
+def sndr_db(record, tone_bin, osr, points=POINTS):
     record = as_record(record)
+    if record.size != points:
+        raise RecordError(f"record holds {record.size} samples, {points} needed")
     check_record(record, tone_bin, osr=osr)
     tone_bin = int(tone_bin)
     power = power_spectrum(record)
@@ -150,9 +154,3 @@ def sndr_db(record, tone_bin, osr):
         raise RecordError("record holds no noise in the band")
     return 10 * math.log10(signal / noise)
 
-
-def sqnr_limit(amplitude, osr, order=2, levels=3):
-    """SQNR of an ideal modulator from the linear model, with full scale at +-1."""
-    step = 2 / (levels - 1)
-    noise = step ** 2 / 12 * math.pi ** (2 * order) / ((2 * order + 1) * osr ** (2 * order + 1))
-    return 10 * math.log10(amplitude ** 2 / 2 / noise)

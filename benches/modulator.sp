@@ -42,12 +42,14 @@ xmod vinp vinn clk rst_n refp refn vcm ibias vdd 0 code1 code0 cal_done modulato
 set wr_singlescale
 set wr_vecnames
 * Only what the post script reads is kept, which holds memory to a few hundred MB.
-save v(vin_level) v(vdd) v(xmod.p1) v(xmod.p2) v(xmod.p2d) v(xmod.qh) v(xmod.ql) v(xmod.xdac.upq) v(xmod.xdac.dnq) v(code1) v(code0) v(cal_done) v(rst_n) v(xmod.sum1p) v(xmod.sum1n) v(xmod.vcmi) i(vsupply)
+save v(vin_level) v(vdd) v(xmod.p1) v(xmod.p2) v(xmod.p2d) v(xmod.qh) v(xmod.ql) v(xmod.xdac.upq) v(xmod.xdac.dnq) v(code1) v(code0) v(cal_done) v(rst_n) v(xmod.sum1p) v(xmod.sum1n) v(xmod.vcmi) v(xmod.x1p) v(xmod.x1n) v(xmod.x2p) v(xmod.x2n) i(vsupply)
 run
 * The supply energy is integrated on the simulator's own time points, so short clock-edge spikes are not lost.
 let supply_energy = integ(-i(vsupply)*v(vdd))
 let summing_cm = (v(xmod.sum1p) + v(xmod.sum1n))/2 - v(xmod.vcmi)
-linearize v(vin_level) v(vdd) v(xmod.p1) v(xmod.p2) v(xmod.p2d) v(xmod.qh) v(xmod.ql) v(xmod.xdac.upq) v(xmod.xdac.dnq) v(code1) v(code0) v(cal_done) v(rst_n) summing_cm supply_energy
-wrdata modulator.dat v(vin_level) v(vdd) v(xmod.p1) v(xmod.p2) v(xmod.p2d) v(xmod.qh) v(xmod.ql) v(xmod.xdac.upq) v(xmod.xdac.dnq) v(code1) v(code0) v(cal_done) v(rst_n) summing_cm supply_energy
+let state_x1 = v(xmod.x1p) - v(xmod.x1n)
+let state_x2 = v(xmod.x2p) - v(xmod.x2n)
+linearize v(vin_level) v(vdd) v(xmod.p1) v(xmod.p2) v(xmod.p2d) v(xmod.qh) v(xmod.ql) v(xmod.xdac.upq) v(xmod.xdac.dnq) v(code1) v(code0) v(cal_done) v(rst_n) summing_cm state_x1 state_x2 supply_energy
+wrdata modulator.dat v(vin_level) v(vdd) v(xmod.p1) v(xmod.p2) v(xmod.p2d) v(xmod.qh) v(xmod.ql) v(xmod.xdac.upq) v(xmod.xdac.dnq) v(code1) v(code0) v(cal_done) v(rst_n) summing_cm state_x1 state_x2 supply_energy
 .endc
 .end

@@ -14,7 +14,7 @@ COMMON_MODE_CLOCKS = 64     # last clocks of the window, over 200 clocks into co
 
 COLUMNS = ["time", "v(vin_level)", "v(vdd)", "v(xmod.p1)", "v(xmod.p2)", "v(xmod.p2d)", "v(xmod.qh)", "v(xmod.ql)",
            "v(xmod.xdac.upq)", "v(xmod.xdac.dnq)", "v(code1)", "v(code0)", "v(cal_done)", "v(rst_n)",
-           "summing_cm", "supply_energy"]
+           "summing_cm", "state_x1", "state_x2", "supply_energy"]
 
 
 def main():
@@ -50,6 +50,15 @@ def main():
         sys.exit(f"only {p2_falls.size} phase-2 ends in the window")
     offsets = measure.samples_at(time, record["summing_cm"], p2_falls - 0.2e-9)
     print(f"summing_cm_offset_mv = {abs(float(np.mean(offsets))) * 1e3:.3f}")
+
+    # INTEGRATOR STATES
+    # Read just before p1 falls, which is where the adder's copies stop sampling the integrator outputs.
+    p1_falls = measure.falling_edges(time, record["v(xmod.p1)"], vdd / 2)
+    instants = measure.phase_ends(window, p1_falls) - 0.2e-9
+    for name in ("x1", "x2"):
+        rms, peak = measure.rms_and_peak(measure.samples_at(time, record[f"state_{name}"], instants))
+        print(f"{name}_rms_mv = {rms * 1e3:.3f}")
+        print(f"{name}_peak_mv = {peak * 1e3:.3f}")
 
     # DAC CODE INSIDE PHASE 2
     p2_rise = measure.rising_edges(time, record["v(xmod.p2)"], vdd / 2)

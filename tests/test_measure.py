@@ -265,3 +265,59 @@ def test_garbled_trip_record_fails(tmp_path, text, message):
 def test_missing_trip_record_fails(tmp_path):
     with pytest.raises(measure.RecordError, match="missing"):
         measure.read_trips(tmp_path / "trips.dat")
+
+
+# STATES
+def test_states_are_read_where_phase_1_ends():
+    # Each state holds its cycle's number through phase 1 and ramps to the next in phase 2.
+    time, p1 = clock_record(12)
+    cycle = np.floor(time / PERIOD)
+    into_phase2 = np.clip((np.mod(time, PERIOD) - PERIOD / 2) / (PERIOD / 2), 0.0, 1.0)
+    state = cycle + into_phase2
+    rises = measure.rising_edges(time, p1, 0.9)[2:8]
+    falls = measure.falling_edges(time, p1, 0.9)
+    instants = measure.phase_ends(rises, falls) - 0.2e-9
+    assert measure.samples_at(time, state, instants) == pytest.approx(np.arange(2, 8), abs=1e-9)
+    # half a period later the ramp has moved every reading
+    late = measure.samples_at(time, state, instants + PERIOD / 2)
+    assert np.all(np.abs(late - np.arange(2, 8)) > 0.9)
+
+
+def test_phase_end_needs_a_following_fall():
+    with pytest.raises(measure.RecordError, match="no phase end"):
+        measure.phase_ends([1.0, 3.0], [0.5, 2.0])
+    assert list(measure.phase_ends([1.0, 3.0], [0.5, 2.0, 4.0, 5.0])) == [2.0, 4.0]
+
+
+def test_rms_and_peak_known_answer():
+    rms, peak = measure.rms_and_peak([0.3, -0.4, 0.0, 0.0])
+    assert rms == pytest.approx(0.25)
+    assert peak == pytest.approx(0.4)
+    # an offset counts in the rms
+    assert measure.rms_and_peak([0.2, 0.2])[0] == pytest.approx(0.2)
+
+
+def test_rms_of_nothing_fails():
+    with pytest.raises(measure.RecordError):
+        measure.rms_and_peak([])
+    with pytest.raises(measure.RecordError):
+        measure.rms_and_peak([0.1, float("inf")])
+
+
+def test_relative_error_known_answer():
+    assert measure.relative_error_pct(120.0, 100.0) == pytest.approx(20.0)
+    assert measure.relative_error_pct(80.0, 100.0) == pytest.approx(20.0)
+    assert measure.relative_error_pct(100.0, 80.0) == pytest.approx(25.0)
+    with pytest.raises(measure.RecordError):
+        measure.relative_error_pct(1.0, 0.0)
+    with pytest.raises(measure.RecordError):
+        measure.relative_error_pct(float("nan"), 1.0)
+
+
+def test_lowest_in_either_order():
+    assert measure.lowest([67.6, 68.9, 67.2, 69.0]) == 67.2
+    assert measure.lowest([69.0, 67.2, 68.9, 67.6]) == 67.2
+    with pytest.raises(measure.RecordError):
+        measure.lowest([])
+    with pytest.raises(measure.RecordError):
+        measure.lowest([67.0, float("nan")])

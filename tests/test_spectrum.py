@@ -22,6 +22,13 @@ def noisy_tone(amplitude, sigma, points=POINTS, tone_bin=BIN, seed=1):
     return spectrum.tone(points, tone_bin, amplitude) + noise
 
 
+def linear_sqnr(amplitude, osr, order=2, levels=3):
+    """SQNR of an ideal modulator from the linear model, with full scale at +-1."""
+    step = 2 / (levels - 1)
+    noise = step ** 2 / 12 * math.pi ** (2 * order) / ((2 * order + 1) * osr ** (2 * order + 1))
+    return 10 * math.log10(amplitude ** 2 / 2 / noise)
+
+
 def three_level_codes(amplitude, points=POINTS):
     """Ideal second-order loop, NTF (1 - z^-1)^2, in error-feedback form."""
     stimulus = spectrum.tone(points, BIN, amplitude)
@@ -65,7 +72,7 @@ def test_tone_in_white_noise_gives_the_expected_sndr():
     points = 2 ** 18
     tone_bin = spectrum.coherent_bin(points, RATE, 60e3)
     record = noisy_tone(0.5, SIGMA, points, tone_bin)
-    assert spectrum.sndr_db(record, tone_bin, OSR) == pytest.approx(expected_sndr(0.5, SIGMA), abs=0.5)
+    assert spectrum.sndr_db(record, tone_bin, OSR, points) == pytest.approx(expected_sndr(0.5, SIGMA), abs=0.5)
 
 
 def test_doubling_the_amplitude_adds_6_db():
@@ -94,13 +101,9 @@ def test_in_band_harmonic_is_counted():
 def test_three_level_codes_read_near_the_ideal_limit():
     codes = three_level_codes(0.5)
     assert set(np.unique(codes)) == {-1.0, 0.0, 1.0}
-    limit = spectrum.sqnr_limit(0.5, OSR)
+    limit = linear_sqnr(0.5, OSR)
+    assert limit == pytest.approx(79.2, abs=0.05)
     assert limit - 6.0 < spectrum.sndr_db(codes, BIN, OSR) < limit + 1.0
-
-
-def test_sqnr_limit_known_answer():
-    assert spectrum.sqnr_limit(0.5, 64) == pytest.approx(79.2, abs=0.05)
-    assert spectrum.sqnr_limit(0.5, 128) - spectrum.sqnr_limit(0.5, 64) == pytest.approx(15.05, abs=0.01)
 
 
 # BAD RECORDS
@@ -124,6 +127,13 @@ def test_held_code_fails():
         spectrum.sndr_db(codes, BIN, OSR)
 
 
+@pytest.mark.parametrize("points", [POINTS - 1, POINTS + 1, 2 * POINTS])
+def test_record_of_the_wrong_length_fails(points):
+    codes = three_level_codes(0.5, points)
+    with pytest.raises(RecordError, match=f"holds {points} samples, {POINTS} needed"):
+        spectrum.sndr_db(codes, BIN, OSR)
+
+
 def test_tone_outside_the_band_fails():
     with pytest.raises(RecordError, match="not a whole bin"):
         spectrum.sndr_db(noisy_tone(0.5, SIGMA, tone_bin=129), 129, OSR)
@@ -131,10 +141,10 @@ def test_tone_outside_the_band_fails():
 
 # READING
 def test_record_reads_back_exactly(tmp_path):
-    values = noisy_tone(0.5, SIGMA)
+    codes = three_level_codes(0.5)
     path = tmp_path / "codes.txt"
-    write_values(path, values, head="# output codes\n\n")
-    assert np.array_equal(spectrum.read_record(path), values)
+    path.write_text("# output codes\n\n" + "".join(f"{int(code)}\n" for code in codes))
+    assert np.array_equal(spectrum.read_record(path), codes)
 
 
 def test_missing_record_fails(tmp_path):
@@ -154,6 +164,14 @@ def test_garbled_line_fails(tmp_path, word):
     path = tmp_path / "codes.txt"
     write_values(path, [0.0] * 100, tail=word + "\n")
     with pytest.raises(RecordError, match="line 101 is garbled"):
+        spectrum.read_record(path)
+
+
+@pytest.mark.parametrize("word", ["7", "0.5", "-2", "1e-3"])
+def test_value_that_is_no_code_fails(tmp_path, word):
+    path = tmp_path / "codes.txt"
+    write_values(path, [1, 0, -1] * 40, tail=word + "\n")
+    with pytest.raises(RecordError, match=f"line 121 holds {word}, which is no output code"):
         spectrum.read_record(path)
 
 
