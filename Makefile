@@ -3,15 +3,16 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 RTL := rtl/baceld_logic.sv rtl/baceld_logic_cosim.sv
 COSIM := build/cosim/baceld_logic_cosim.so
 CONFIG := signoff/baceld.toml
-GDS := build/layout/quantizer.gds
+GDS := build/layout/quantizer.gds build/layout/ota.gds
+EXTRACTED := build/extracted/ota_merged.spice
 CORNERS := tt,slow_cold,slow_hot,fast_cold
 XSCHEM := xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 VIN ?= 0.5
 CORNER ?= tt
 
-.PHONY: all netlist cosim setup typical corners cal-mc sndr flow transfer test check signoff layout crossings plots clean
+.PHONY: all netlist cosim setup typical corners cal-mc sndr flow transfer test check signoff layout layout-pictures crossings plots clean
 
-all: netlist cosim $(GDS)
+all: netlist cosim $(GDS) $(EXTRACTED)
 
 # BUILD
 netlist: $(NETLISTS)
@@ -72,15 +73,17 @@ plots: setup
 test:
 	python3 -m pytest -q tests
 
-# Both configurations are run whole and side by side, so the quantizer's runs fill the cores that the long
-# whole-modulator runs leave idle. Each ends on its own verdict line.
+# The drawn blocks' configurations run one after the other beside the models configuration, so their runs fill
+# the cores that the long whole-modulator runs leave idle. Each ends on its own verdict line.
 signoff: all
 	@mkdir -p build
-	@signoff run signoff/quantizer.toml > build/quantizer-signoff.log 2>&1 & drawn=$$!; \
+	@rm -f build/quantizer-signoff.status build/ota-signoff.status
+	@(signoff run signoff/quantizer.toml > build/quantizer-signoff.log 2>&1; echo $$? > build/quantizer-signoff.status; \
+	  signoff run signoff/ota.toml > build/ota-signoff.log 2>&1; echo $$? > build/ota-signoff.status) & drawn=$$!; \
 	signoff run $(CONFIG); models=$$?; \
-	wait $$drawn; drawn_status=$$?; \
-	cat build/quantizer-signoff.log; \
-	test $$models -eq 0 && test $$drawn_status -eq 0
+	wait $$drawn; \
+	cat build/quantizer-signoff.log build/ota-signoff.log; \
+	test $$models -eq 0 && test "$$(cat build/quantizer-signoff.status)" = 0 && test "$$(cat build/ota-signoff.status)" = 0
 
 check: setup all test signoff
 
@@ -91,15 +94,33 @@ crossings: all
 # LAYOUT
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
+# The two drawn blocks are signed off one after the other, each ending on its own verdict and area line.
 layout: all
-	signoff run signoff/quantizer.toml
+	signoff run signoff/quantizer.toml; quantizer=$$?; \
+	signoff run signoff/ota.toml; ota=$$?; \
+	grep -h " um2$$" build/layout/magic.log build/layout/ota.log; \
+	test $$quantizer -eq 0 && test $$ota -eq 0
 
 # Magic exits 0 even when the script stops on an error, so the area line that ends the log is checked.
-$(GDS): layout/quantizer.tcl
+build/layout/quantizer.gds: layout/quantizer.tcl
 	@mkdir -p build/layout
 	rm -f $@
 	$(MAGIC) layout/quantizer.tcl > build/layout/magic.log 2>&1 || (tail -20 build/layout/magic.log; false)
 	@grep -q "^quantizer .* um2" build/layout/magic.log || (tail -20 build/layout/magic.log; false)
+
+build/layout/ota.gds: layout/ota.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	$(MAGIC) layout/ota.tcl > build/layout/ota.log 2>&1 || (tail -20 build/layout/ota.log; false)
+	@grep -q "^ota .* um2" build/layout/ota.log || (tail -20 build/layout/ota.log; false)
+
+# The OTA is simulated from Magic's extraction with its parallel fingers merged, as the schematic has them.
+$(EXTRACTED): build/layout/ota.gds build/netlist/ota.spice layout/merge_fingers.py
+	signoff extract signoff/ota.toml ota -D merged= --out build/extract
+	python3 layout/merge_fingers.py build/extracted/ota.spice $@
+
+layout-pictures: $(GDS)
+	$(PYTHON_EXE) layout/picture.py
 
 clean:
 	rm -rf build

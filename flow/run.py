@@ -18,12 +18,13 @@ REPORTS = WORK / "reports" / STAGE
 LOGS = WORK / "logs" / STAGE
 THREADS = 1
 
-# Each corner is timed alone, as sign-off does, with the platform's OpenRCX extraction (6_final.spef,
-# one nominal RC corner) under both Liberty corners.
+# Each corner is timed alone, as sign-off does, on its own OpenRCX extraction of the routed layout: the
+# slow Liberty with the kit's maximum RC rules and the fast one with its minimum.
 CORNERS = {
-    "slow": "sky130_fd_sc_hd__ss_100C_1v60.lib",
-    "fast": "sky130_fd_sc_hd__ff_n40C_1v95.lib",
+    "slow": ("sky130_fd_sc_hd__ss_100C_1v60.lib", "max"),
+    "fast": ("sky130_fd_sc_hd__ff_n40C_1v95.lib", "min"),
 }
+RCX_RULES = "sky130A/libs.tech/openlane/rules.openrcx.sky130A.{}.calibre"
 
 # input and output hold the port paths and clk what is left (register to register). The bound on rst_n puts
 # the reset paths in OpenSTA's own "path delay" group. The figures take every group, and these must have paths.
@@ -43,6 +44,9 @@ if {[catch {
     read_liberty $::env(FLOW_LIBERTY)
     set ::clock_tree_built 1
     read_sdc $::env(FLOW_SDC)
+    define_process_corner -ext_model_index 0 X
+    extract_parasitics -ext_model_file $::env(FLOW_RCX_RULES)
+    write_spef $::env(FLOW_SPEF)
     read_spef $::env(FLOW_SPEF)
 } message]} { fail $message }
 
@@ -175,9 +179,12 @@ def main():
     slack = {}
     limits = 0
     antennas = None
-    for corner, liberty in CORNERS.items():
-        env = dict(os.environ, FLOW_ODB=str(RESULTS / "6_final.odb"), FLOW_SPEF=str(RESULTS / "6_final.spef"),
-                   FLOW_SDC=str(SDC), FLOW_ANTENNAS="1" if corner == "slow" else "0",
+    for corner, (liberty, rc) in CORNERS.items():
+        rules = Path(pdk_root, RCX_RULES.format(rc))
+        if not rules.is_file():
+            fail(f"no RC rules at {rules}")
+        env = dict(os.environ, FLOW_ODB=str(RESULTS / "6_final.odb"), FLOW_SPEF=str(log_dir / f"{corner}_{rc}.spef"),
+                   FLOW_RCX_RULES=str(rules), FLOW_SDC=str(SDC), FLOW_ANTENNAS="1" if corner == "slow" else "0",
                    FLOW_LIBERTY=f"{pdk_root}/sky130A/libs.ref/sky130_fd_sc_hd/lib/{liberty}")
         log = log_dir / f"timing_{corner}.log"
         run(["openroad", "-no_init", "-no_splash", "-exit", "-threads", "1", str(script)], log,
