@@ -6,12 +6,12 @@ ROOT = Path(__file__).resolve().parent.parent
 
 # Drawn area is taken as four times the gate area W L of each transistor, for diffusion, contacts and
 # spacing, and a 2 um border around each MIM plate. Both factors are assumed, not drawn, so every figure
-# here is an estimate. The quantizer's area is the one its layout run prints, not an estimate.
+# here is an estimate. The drawn blocks' areas are the ones their layout runs print, not estimates.
 MOS_FACTOR = 4.0
 MIM_BORDER = 2.0
 CELLS = ("clockgen", "bias", "ota", "bootsw", "tgate", "dac", "adder")
 LEVELS = ("integrator1.sp", "integrator2.sp", "modulator.sp")
-LAYOUT_LOG = ROOT / "build" / "layout" / "magic.log"
+LAYOUT_LOGS = {"quantizer": ROOT / "build" / "layout" / "magic.log", "ota": ROOT / "build" / "layout" / "ota.log"}
 
 
 def subcircuits(text):
@@ -53,11 +53,12 @@ def total(cells, name):
     return mos, mim
 
 
-def quantizer_area(path=LAYOUT_LOG):
-    """Area of the drawn quantizer from the line that ends its layout run ('quantizer 1090.55 um2')."""
+def layout_area(cell):
+    """Area of a drawn cell from the line that ends its layout run ('quantizer 1090.55 um2')."""
+    path = LAYOUT_LOGS[cell]
     if not path.is_file():
-        sys.exit(f"area: {path} is missing; run make build/layout/quantizer.gds")
-    found = re.findall(r"^quantizer ([0-9.]+) um2$", path.read_text(), re.M)
+        sys.exit(f"area: {path} is missing; run make build/layout/{cell}.gds")
+    found = re.findall(rf"^{cell} ([0-9.]+) um2$", path.read_text(), re.M)
     if len(found) != 1:
         sys.exit(f"area: {path} has {len(found)} area lines, not one")
     return float(found[0])
@@ -72,7 +73,8 @@ def main():
         texts.append(path.read_text())
     texts += [(ROOT / "spice" / name).read_text() for name in LEVELS]
     cells = subcircuits("\n".join(texts))
-    cells.pop("quantizer", None)
+    for cell in LAYOUT_LOGS:
+        cells.pop(cell, None)
 
     print("| Block | Transistors (um2) | MIM (um2) |")
     print("|---|---|---|")
@@ -80,9 +82,10 @@ def main():
         mos, mim = total(cells, name)
         print(f"| {name} | {mos:.0f} | {mim:.0f} |")
     mos, mim = total(cells, "modulator")
-    print(f"| modulator without the quantizer and the logic | {mos:.0f} | {mim:.0f} |")
+    print(f"| modulator without the OTAs, the quantizer and the logic | {mos:.0f} | {mim:.0f} |")
     print()
-    print(f"quantizer layout: {quantizer_area():.2f} um2")
+    for cell in LAYOUT_LOGS:
+        print(f"{cell} layout: {layout_area(cell):.2f} um2")
 
 
 if __name__ == "__main__":

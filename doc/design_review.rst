@@ -282,6 +282,91 @@ fresh reader (Q2 to Q6).
        project's to edit.
      - this table
 
+Review of the drawn quantizer and the model
+-------------------------------------------
+
+The landed design was read again as netlists, decks and code, one reader on the circuits and one on the model and
+its measurement code, each simulating its suspicions one block at a time. The plan's sections on calibration,
+budgets and the drawn OTA were revised from its findings, and the project's fixes are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - N1
+     - OTA1's flicker noise, 93 % of it from the NMOS current sinks, gave 35.7 uV in band at the input at tt, and
+       the model divided the frozen-phase total by the oversampling ratio, so SNDR was about 0.8 dB optimistic.
+     - serious
+     - Sinks at L = 5 um and a low vdsat (500/5 um), CMFB sinks at a tenth of the fold current (30/3 um), NMOS
+       cascodes at 80/0.5 um so the fold pole clears the long sinks, and the bias cell's vbn devices at the same
+       length (see the OTA flicker note). The model adds OTA1's in-band noise as .noise gives it over 100 Hz to
+       250 kHz, flicker included, as a term of its own.
+     - ``ota1_noise`` (``noise.ota_inband_noise_uv``, 15 uV at most, four corners); ``sndr``
+   * - N2
+     - The noise deck read phase 2 across Ci1, 26 % above the charge that leaves Cs1 and Cd1.
+     - moderate
+     - The deck reads the charge across Cs1 and Cd1, splits it at the band edge, and has the input's 100 Ohm
+       source resistors and 50 Ohm on clk and rst.
+     - ``ota1_noise``; ``sndr``
+   * - N3
+     - SNDR from one noise seed carried about 1.3 dB of scatter.
+     - moderate
+     - The sndr figure is the lowest of seeds 1 to 4, each printed.
+     - ``sndr``
+   * - N4
+     - The trim rows missed through the units' mismatch and the balance point, not their width.
+     - serious for the project's rows
+     - Complementary arrays of nfet_01v8_lvt units (0.46/0.15 um) on dn and dp, each bit driving one side and its
+       inverse the other, so the trim is linear and balanced at 15.5 (see the trim units note, attempt 1).
+     - ``trim_step``, ``trim_range``, ``residual_offset`` on the extracted quantizer, eight samples at four
+       corners
+   * - M1
+     - A non-delaying second integrator, kf times 1.5, no input feed-in and a threshold times 1.4 each passed the
+       model's tests.
+     - serious
+     - The tests compare the model code for code with the difference equations written again in the test, at
+       0.5 and 0.9 FS with exact ratios, with the state peaks and 73.20 +- 0.1 dB at bin 61 of 16384. Each slip,
+       applied once to a copy of the model, failed the same nine tests: the code-for-code comparison (four
+       cases), the state peaks (two), the SQNR known answer, and the sndr bench's ideal-loop and level-sweep tests.
+     - ``make test`` (tests/test_model.py, tests/test_benches.py)
+   * - M2
+     - baceld/blocks.py had no tests, so a trip point multiplied by the adder attenuation passed.
+     - moderate
+     - Each reader takes log text and has known-answer tests, a garbled log included.
+     - ``make test`` (tests/test_blocks.py)
+   * - M3
+     - The model's range was twice the OTA's, with the transfer extrapolated at 60 dB to +-1 V.
+     - minor
+     - SWING is 0.5 V. ota_gain walks the output to +-0.71 V, and the model stops each integrator at the ends of
+       the measured transfer.
+     - ``sndr``; ``make test``
+   * - M4
+     - The sndr bench printed the SQNR of another NTF, read_record took any number, sndr_db any length, and a
+       record error in the level sweep became a NaN.
+     - minor
+     - The bench prints the ideal model's own run at the same tone (69.08 dB), read_record takes only -1, 0 and
+       +1, sndr_db checks the length, and a record error fails the bench.
+     - ``make test``
+   * - M5
+     - model_agreement sees only one DC mean, which stays within 0.11 % FS for faults that cost 10 to 25 dB.
+     - serious
+     - The modulator bench prints the rms and peak of x1 and x2 from the transistors and from the model at the
+       same input. The x1 peak at 0.5 FS rides on a limit cycle and carries most of the difference (see the
+       model reference note).
+     - ``state_agreement`` (``modulator.state_error_pct``, 25 % at most, four corners)
+   * - K1
+     - CI took 195 to 242 core-minutes and 110 of its 120 minutes on 2 cores, mostly in the calibration benches.
+     - serious
+     - The model's block simulations run only where a row reads them (the -0.5 FS runs skip them), the trim
+       search and bisection were shortened, and the OTA configuration was added. The calibration runs still take
+       about 1.9 core-minutes against the 1.5 aimed at, so the item stays open in signoff/pending.
+     - the README's ledger, from two clean-clone runs side by side, one held to six cores and one to two
+
 Departures from the plan
 ------------------------
 

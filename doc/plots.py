@@ -11,6 +11,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 DOC = ROOT / "doc"
 CORNERS = ("tt", "slow_cold", "slow_hot", "fast_cold")
+PLOTS = ("spectrum", "levels", "offsets", "transfer")
 SIZE = (6.0, 3.4)
 DPI = 100
 
@@ -140,12 +141,21 @@ def main():
                         help="folder of the sign-off run's benches")
     parser.add_argument("--transfer", default=str(ROOT / "build/signoff/baceld.sim.modulator/spec/modulator"),
                         help="folder of the make transfer runs")
+    parser.add_argument("plots", nargs="*", help=f"plots to draw, of {', '.join(PLOTS)} (default: all)")
     arguments = parser.parse_args()
     runs = Path(arguments.runs)
-    spectrum(runs / "sndr")
-    levels(runs / "sndr")
-    offsets(runs / "calibration")
-    transfer(Path(arguments.transfer))
+    chosen = arguments.plots or list(PLOTS)
+    unknown = set(chosen) - set(PLOTS)
+    if unknown:
+        fail(f"no plot named {', '.join(sorted(unknown))}")
+    if "spectrum" in chosen:
+        spectrum(runs / "sndr")
+    if "levels" in chosen:
+        levels(runs / "sndr")
+    if "offsets" in chosen:
+        offsets(runs / "calibration")
+    if "transfer" in chosen:
+        transfer(Path(arguments.transfer))
 
 
 if __name__ == "__main__":

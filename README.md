@@ -30,7 +30,7 @@ At start-up the integrators are held in reset and the DAC is held at zero. The a
 |---|---|---|
 | Clock generator | cells/clockgen.sch | clk p1 p1d p2 p2d pc vdd vss |
 | Bias | cells/bias.sch | ibias vbp vbpc vbn vbnc vcmi vdd vss |
-| OTA | cells/ota.sch | inp inn outp outn vcm vbp vbpc vbn vbnc p1 p2 vdd vss |
+| OTA | cells/ota.sch, drawn by layout/ota.tcl | inp inn outp outn vcm vbp vbpc vbn vbnc p1 p2 vdd vss |
 | Bootstrapped switch | cells/bootsw.sch | in out en vdd vss |
 | Transmission gate | cells/tgate.sch | a b en vdd vss |
 | DAC | cells/dac.sch | up dn p1 p1d p2 p2d refp refn vcm vcmi outp outn vdd vss |
@@ -45,55 +45,66 @@ The output code is two's complement (01 for +1, 00 for 0, 11 for -1).
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of main with an empty HOME (commit 34056b8, 2026-12-22), which ran `signoff run` on both configurations and ended SIGNOFF OPEN for signoff/baceld.toml and SIGNOFF PASS for signoff/quantizer.toml. The quantizer is simulated from its extracted layout (capacitance only) in every bench of both configurations; every other block is simulated from its schematic. Worst means the worst over tt, slow_cold, slow_hot and fast_cold, and over the 8 mismatch samples a corner where a row has them. Margin is the distance to the limit.
+Every figure below comes from one run of `.ci/run` on a clean clone of main with an empty HOME (commit 8a109aa, 2026-12-23), held to six of the machine's eight cores while a second clean clone ran on the other two (see the ledger). It ran `signoff run` on all three configurations, and each ended SIGNOFF PASS. The quantizer is simulated from its extracted layout (capacitance only) in every bench. The OTA is simulated from its extracted layout in signoff/ota.toml and from its schematic everywhere else, and every other block from its schematic. Worst means the worst over tt, slow_cold, slow_hot and fast_cold, and over the 8 mismatch samples a corner where a row has them. Margin is the distance to the limit.
 
 | Row | Limit | Worst | Where | Margin | Source |
 |---|---|---|---|---|---|
-| residual_offset, after trim | 3 mV | 1.77 mV | tt sample 4 | 1.23 mV | extracted quantizer, calibration (32 samples in baceld.toml, and the 8 tt samples of quantizer.toml, whose locked row names no corners) |
-| raw_offset, before trim (printed only) | none | 2.12 to 5.97 mV | 32 samples | | extracted quantizer, calibration |
+| residual_offset, after trim | 3 mV | 1.90 mV | fast_cold sample 8 | 1.10 mV | extracted quantizer, calibration (32 samples in baceld.toml) |
+| residual_offset, quantizer alone | 3 mV | 1.71 mV | tt sample 5 | 1.29 mV | extracted quantizer, signoff/quantizer.toml (8 tt samples, as its locked row names no corners) |
+| raw_offset, before trim (printed only) | none | 5.73 mV | over 32 samples | | extracted quantizer, calibration |
 | calibration_time | 128 clocks | 40 clocks | every run | 88 clocks | extracted quantizer, calibration |
-| dc_mean_typical, bitstream mean error at +0.5 FS | 1 % FS | 0.0061 % FS | tt | 0.99 % FS | schematics and extracted quantizer, modulator |
-| dc_mean, the same at every corner | 1 % FS | 0.0484 % FS | slow_hot | 0.95 % FS | modulator |
-| dc_mean_negative, the same at -0.5 FS | 1 % FS | 0.0484 % FS | slow_hot | 0.95 % FS | modulator |
-| power while converting, from vdd (the co-simulated logic draws none) | 6.5 mW | 2.55 mW | tt | 3.95 mW | modulator |
-| summing_cm, integrator 1 summing nodes against vcmi | 25 mV | 10.8 mV | fast_cold | 14.2 mV | modulator |
-| sndr, SNDR at -6 dBFS from the model | at least 60 dB | 67.74 dB | tt | 7.74 dB | model with block simulations at each corner, sndr |
-| sndr_stretch | at least 64 dB | 67.74 dB | tt | 3.74 dB | model, sndr |
-| model_agreement, model mean against the transistors' | 0.5 % FS | 0.0605 % FS | fast_cold | 0.44 % FS | model and modulator |
-| ota1_gain over +-0.5 V | at least 55 dB | 58.09 dB | slow_hot | 3.09 dB | schematic, ota_gain |
-| ota1_gain_fast_hot (ff, 1.62 V, 85 C) | at least 55 dB | 57.71 dB | crossing | 2.71 dB | schematic, ota_gain |
-| settling 14 ns into phase 2 | 1 % | 0.44 % | fast_cold | 0.56 % | schematic, settling |
-| settling_fast_hot (ff, 1.62 V, 85 C) | 1 % | 0.39 % | crossing | 0.61 % | schematic, settling |
-| stability, differential phase margin | at least 60 deg | 72.5 deg | fast_cold | 12.5 deg | schematic, stability |
-| cm_stability, CMFB phase margin | at least 45 deg | 89.1 deg | tt | 44.1 deg | schematic, stability |
-| stability_operating_point | 10 mV | 0.023 mV | fast_cold | | schematic, stability |
-| stability_control_hold, ctrl shift into the AC operating point | 2 mV | 0.96 mV | fast_cold | 1.04 mV | schematic, stability |
-| insitu_codes, codes with a live input against the quantizer alone | 1 code | 1 code | tt sample 2 | 0 | extracted quantizer, insitu |
-| trim_step, largest local step | 2 mV | 2.19 mV | fast_cold sample 5 | missed by 0.19 mV | extracted quantizer, calibration |
-| trim_range, smaller reach from code 16 | at least 16 mV | 15.19 mV | slow_cold sample 8 | missed by 0.81 mV | extracted quantizer, calibration |
+| dc_mean_typical, bitstream mean error at +0.5 FS | 1 % FS | 0.0727 % FS | tt | 0.93 % FS | schematics and extracted quantizer, modulator |
+| dc_mean, the same at every corner | 1 % FS | 0.442 % FS | slow_cold | 0.56 % FS | modulator |
+| dc_mean_negative, the same at -0.5 FS | 1 % FS | 0.442 % FS | slow_cold | 0.56 % FS | modulator |
+| power while converting, from vdd (the co-simulated logic draws none) | 6.5 mW | 2.53 mW | tt | 3.97 mW | modulator |
+| summing_cm, integrator 1 summing nodes against vcmi | 25 mV | 10.4 mV | fast_cold | 14.6 mV | modulator |
+| sndr, SNDR at -6 dBFS from the model, lowest of four noise seeds | at least 60 dB | 67.00 dB | slow_hot | 7.00 dB | model with block simulations at each corner, sndr |
+| sndr_stretch | at least 64 dB | 67.00 dB | slow_hot | 3.00 dB | model, sndr |
+| model_agreement, model mean against the transistors' | 0.5 % FS | 0.400 % FS | slow_cold | 0.10 % FS | model and modulator |
+| state_agreement, rms and peak of x1 and x2, model against transistors | 25 % | 24.27 % | fast_cold | 0.73 % | model and modulator |
+| ota1_noise, OTA1's noise at the input, 100 Hz to 250 kHz (estimate) | 15 uV | 14.52 uV | slow_hot | 0.48 uV | schematic, noise |
+| ota1_gain over +-0.5 V | at least 55 dB | 56.79 dB | slow_hot | 1.79 dB | schematic, ota_gain |
+| ota1_gain, OTA alone | at least 55 dB | 55.62 dB | slow_hot | 0.62 dB | extracted OTA, signoff/ota.toml |
+| ota1_gain_fast_hot (ff, 1.62 V, 85 C) | at least 55 dB | 56.52 dB | crossing | 1.52 dB | schematic, ota_gain |
+| settling 14 ns into phase 2 | 1 % | 0.457 % | fast_cold | 0.54 % | schematic, settling |
+| settling_fast_hot (ff, 1.62 V, 85 C) | 1 % | 0.367 % | crossing | 0.63 % | schematic, settling |
+| stability, differential phase margin | at least 60 deg | 63.9 deg | fast_cold | 3.9 deg | schematic, stability |
+| cm_stability, CMFB phase margin | at least 45 deg | 97.4 deg | slow_cold | 52.4 deg | schematic, stability |
+| stability_operating_point | 10 mV | 0.026 mV | fast_cold | | schematic, stability |
+| stability_control_hold, ctrl shift into the AC operating point | 2 mV | 1.81 mV | slow_hot | 0.19 mV | schematic, stability |
+| insitu_codes, codes with a live input against the quantizer alone | 1 code | 1 code | tt sample 1 | 0 | extracted quantizer, insitu |
+| trim_step, largest local step | 2 mV | 1.904 mV | tt sample 2 | 0.096 mV | extracted quantizer, calibration |
+| trim_range, smaller reach from the balance point | at least 16 mV | 17.10 mV | slow_cold sample 3 | 1.10 mV | extracted quantizer, calibration |
 | switch_settling, R C ln(4096) with 1 pF | 7 ns | 5.38 ns | slow_cold | 1.62 ns | schematic, switch_ron |
 | clock non-overlap | 0.5 to 1.5 ns | 0.535 to 1.462 ns | fast_cold, slow_cold | 35 ps, 38 ps | schematic, clocks |
 | DAC code changes inside phase 2 | 0 | 0 | every corner | | modulator |
 | undecided comparator samples | 0 | 0 | every run | | modulator and calibration |
 | co-simulation wrapper, mismatched bits | 0 | 0 | no corner | | logic, walking_one |
-| logic_bench, failed checks of the self-checking testbench | 0 | 0 of 28171 | RTL | | Icarus, logic |
+| logic_bench, failed checks of the self-checking testbench | 0 | 0 | RTL | | Icarus, logic |
 | logic_reset, outputs unknown after reset | 0 | 0 | RTL | | Icarus, logic |
 | flow_violations, router DRC, antennas, slew, capacitance, fanout | 0 | 0 | routed logic | | OpenROAD on sky130hd, flow |
-| setup_slack, slow and fast Liberty, 5 % derate | at least 0 ns | 3.93 ns | reset bound at slow | 3.93 ns | routed logic, flow |
-| hold_slack, slow and fast Liberty, 5 % derate | at least 0 ns | 0.226 ns | register to register at fast | 0.226 ns | routed logic, flow |
-| quantizer_area (reported) | none | 1100.9 um2 | layout | | layout |
+| setup_slack, slow Liberty with max RC, fast with min RC, 5 % derate | at least 0 ns | 3.91 ns | reset bound at slow | 3.91 ns | routed logic, flow |
+| hold_slack, the same | at least 0 ns | 0.224 ns | register to register at fast | 0.224 ns | routed logic, flow |
+| quantizer_area (reported) | none | 1278.2 um2 | GDS bounding box | | layout |
+| OTA area (reported by signoff/ota.toml) | none | 20630 um2 | | | layout |
 
-The two trim rows are the project's own and are open in signoff/pending: no trim unit width meets both (doc/notes/trim-width.md). The residual offset, which they protect, keeps more than 1.2 mV to its limit. The crossings of the specification's ranges were run outside CI by `make crossings` and are in doc/crossings.md (schematics and extracted quantizer, nominal devices). Every row held there except the two trim rows, at 15.99 mV of range at slow and cold and a 2.21 mV step at ff with high R and C.
+The SNDR at each corner was 67.71 dB (tt), 67.78 dB (slow_cold), 67.00 dB (slow_hot) and 67.37 dB (fast_cold), each the lowest of seeds 1 to 4. The model took 236 uV to 254 uV a sample of white noise and 12.1 uV to 14.5 uV of OTA1's in-band noise, both estimates from .noise. The ideal loop gives 69.08 dB at the same tone, so the loop's own quantization still sets most of the figure.
 
-All four planted faults were caught in the same run: the narrow transmission-gate PMOS by switch_settling (32.2 ns), the OTA current sources drawn at half length by ota1_gain (22.7 dB at slow_hot), the majority off by one in the logic by logic_bench (3819 failures), and the missing spine via of the quantizer by LVS. The comparator, adder and DAC benches in signoff/baceld.toml are design benches that no row uses, so `signoff run` reports them as not run. The datasheet (doc/datasheet.md) has the model's curves, the transistor-level DC transfer and the area.
+Three figures sit close to their limits. state_agreement is set by the state peaks at fast_cold, 209.8 mV (x1) and 217.6 mV (x2) on the transistors against 160.1 mV and 164.8 mV in the model. The rms figures agree within 11 % at every corner. At +0.5 FS the loop sits on a limit cycle that the capacitor ratios pick, which makes the peaks fragile (doc/notes/model-reference.md), and we have not checked whether the larger transistor peaks at fast_cold come from that or from a block. trim_step keeps 0.1 mV, and ota1_noise 0.5 uV at slow_hot. The phase margin (63.9 deg) and the OTA gain on the schematic (56.8 dB) are under the 65 deg and 57 dB that we aim for, because the long sinks that quiet OTA1 load its fold nodes (doc/notes/ota-flicker.md). The mean error at +0.5 FS grew from 0.05 % FS to 0.44 % FS at slow_cold with the new OTA and quantizer, and the model follows only part of it (0.40 % FS of difference). We have not found its cause.
 
-`signoff run --release`, which allows nothing to stay open, was run on both configurations on the tree of commit 282fd90 (the same circuits, benches and model). signoff/quantizer.toml ended SIGNOFF PASS. signoff/baceld.toml ended SIGNOFF FAIL, and its only failed items were trim_step and trim_range, with the figures above, so those two rows are what still stands against a release.
+All five planted faults were caught in the same run: the narrow transmission-gate PMOS by switch_settling (32.2 ns), the OTA current sources drawn at half length by ota1_gain (17.5 dB at slow_hot), the majority off by one in the logic by logic_bench (3819 failures), the missing spine via of the quantizer by LVS, and the missing via under the OTA's CMFB capacitors by LVS. The comparator, adder and DAC benches in signoff/baceld.toml are design benches that no row uses, so `signoff run` reports them as not run. The crossings of the specification's ranges in doc/crossings.md were run on the earlier OTA and quantizer and were not run again. The datasheet (doc/datasheet.md) has the model's curves, the transistor-level DC transfer and the area.
 
 ## Quantizer layout
 
-The quantizer is drawn by a Magic script (layout/quantizer.tcl) from the kit's own devices. One comparator cell is placed twice, the low one mirrored about a shared n-well rail. Each input pair is laid out in common centroid (A B tail B A) with a dummy at each end, and the trim units on dn lie right of the pair, mirrored by the dp-side dummies on the left. The trim units are 1.45 um wide, because the wiring on dp and dn halves the step seen on the schematic (see doc/notes/trim-width.md). The picture below is made from the built GDS by layout/picture.py.
+The quantizer is drawn by a Magic script (layout/quantizer.tcl) from the kit's own devices. One comparator cell is placed twice, the low one mirrored about a shared n-well rail. Each input pair is laid out in common centroid (A B tail B A) with a dummy at each end. The trim array of dn lies right of the pair and the array of dp is its mirror image on the left. Each bit has as many nfet_01v8_lvt units (0.46 um by 0.15 um) on dn as on dp, driven by the bit on one side and its inverse on the other, so a code moves capacitance from one node to the other, the trim is linear, and it balances at code 15.5 (doc/notes/trim-units.md). Magic's layout run gives 1266.24 um2 for the cell (build/layout/magic.log, which doc/area.py reads). The quantizer_area row prints 1278.2 um2, because signoff takes the bounding box of the GDS, whose implant layers reach 0.125 um past the rails. The picture below is made from the built GDS by layout/picture.py.
 
 ![Quantizer layout](doc/quantizer_layout.png)
+
+## OTA layout
+
+The OTA is drawn by layout/ota.tcl in the same way (doc/notes/ota-layout.md). The input pair is in common centroid over two rows with a dummy at each end, in an n-well of its own at tail. The sinks, cascodes and sources are interdigitated by pair, either in two rows with the second one exchanged or in a b b a order, and the CMFB's switches and capacitors of the two output sides stand on either side of the phase inverters. Magic's layout run gives 20629.63 um2 (build/layout/ota.log, 20630 um2 in signoff's ota.area_um2), most of it the 500/5 um sinks that keep the flicker noise down (doc/notes/ota-flicker.md). signoff/ota.toml signs off the drawn OTA alone. The models configuration still simulates the OTA's schematic, because its common-mode stability row misses with the extracted OTA (see Sign-off).
+
+![OTA layout](doc/ota_layout.png)
 
 ## Model
 
@@ -102,21 +113,24 @@ baceld/model.py is the delayed-loop CIFF modulator written as its difference equ
 | Parameter | Block simulation |
 |---|---|
 | k1, k2, DAC weight, b1, b2, kf, threshold | every loop capacitor found by its instance in the netlists and simulated alone in an AC deck |
-| OTA static transfer (both OTAs, one cell at one bias) | benches/ota_gain.sp, 102 levels over +-0.51 V |
+| OTA static transfer (both OTAs, one cell at one bias) | benches/ota_gain.sp, 142 levels over +-0.71 V, past the +-0.5 V range where the gain collapses |
 | settling left at the end of phase 2, beyond finite gain | benches/settling.sp, against the model's own static step |
 | trimmed trip points of both comparators | benches/calibration.sp with residual_only, at the codes its own search found |
 | adder attenuation, which refers the trip points to the adder's input | benches/adder.sp |
-| input-referred thermal noise per sample | benches/noise.sp, .noise of integrator 1 frozen in each phase, integrated to 100 GHz |
+| input-referred white noise per sample | benches/noise.sp, .noise of integrator 1 frozen in each phase: phase 1 across Cs1 and Cd1, phase 2 as the charge across them above 250 kHz |
+| OTA1's in-band noise, flicker included | benches/noise.sp, the phase-2 charge integrated from 100 Hz to 250 kHz |
 
-The noise figure is an estimate: ngspice has no periodic noise analysis, so the frozen-phase totals stand for the sampled noise, and every printout says so. The noise is added as seeded white noise at the input, so a run repeats. The sndr bench runs the model on a 48.8 kHz tone at -6 dBFS (bin 25 of 16384, Hann window, 512 clocks dropped first) and on a level sweep, and the modulator bench runs it at the same DC input as the transistors for model_error_pct.
+Both noise figures are estimates: ngspice has no periodic noise analysis, so the frozen-phase totals stand for the sampled noise, and every printout says so. The white term is added at the input as seeded white noise, spread over the Nyquist band. OTA1's in-band term is added as seeded noise confined to 100 Hz to 250 kHz with the rms that .noise gives there, and is never divided by the oversampling ratio. Each integrator stops at the ends of the OTA's measured transfer, so overload follows the amplifier's own gain collapse.
+
+The sndr bench runs the model on a 48.8 kHz tone at -6 dBFS (bin 25 of 16384, Hann window, 512 clocks dropped first) with noise seeds 1 to 4, and the row takes the lowest. It also prints the ideal loop's own figure at the same tone (69.08 dB) and a level sweep. The modulator bench runs the model at the same DC input as the transistors and prints model_error_pct and state_error_pct, the largest difference of the rms and peak of x1 and x2 read as the adder samples them. The dc_mean_negative row reads no model figure, so its run sets model = 0 and skips the block simulations. The model's tests compare it code for code with the difference equations written a second time in tests/test_model.py (doc/notes/model-reference.md).
 
 ## Set-up
 
 The EDA tools (xschem, ngspice, Verilator, Icarus Verilog, Magic, Netgen, KLayout, OpenROAD with OpenROAD-flow-scripts, signoff) and the sky130A PDK under $PDK_ROOT are taken as installed on the machine. On a fresh machine two commands do everything:
 
 ```
-make typical VIN=0.5     # main job: builds the netlists, the logic and the quantizer layout, runs the whole modulator at tt
-make check               # tests: Python packages, build, unit tests, then signoff run on both configurations
+make typical VIN=0.5     # main job: builds the netlists, the logic and both layouts, runs the whole modulator at tt
+make check               # tests: Python packages, build, unit tests, then signoff run on all three configurations
 ```
 
 `make check` installs the Python packages in requirements.txt with pip: numpy and scipy for the model and the spectrum, pytest for the unit tests, and matplotlib for the datasheet's plots. All four are served by PyPI here, so no package stands in for another. CI runs `.ci/run`, which calls `make check`.
@@ -128,41 +142,46 @@ make check               # tests: Python packages, build, unit tests, then signo
 | `make typical VIN=0.5` | whole modulator at tt and 1.8 V from a supply ramp, calibrated by the logic, prints the bitstream mean (VIN in FS) |
 | `make corners` | the same bench at tt, slow_cold, slow_hot and fast_cold |
 | `make cal-mc` | calibration bench on the extracted quantizer over its fixed-seed mismatch set (8 samples a corner), printing each comparator's offset before (raw) and after trim (residual), the trim step and range |
-| `make layout` | draws the quantizer in Magic, then `signoff run signoff/quantizer.toml` (DRC, netgen LVS, extraction and the calibration bench on the extracted layout) |
+| `make layout` | draws the quantizer and the OTA in Magic, then `signoff run` on signoff/quantizer.toml and signoff/ota.toml (DRC, netgen LVS, extraction and each block's bench on its extracted layout), and prints both areas |
+| `make layout-pictures` | the PNG pictures of both layouts from their GDS (layout/picture.py) |
 | `make crossings` | each block's shortest bench once at the crossings, outside CI, written to doc/crossings.md |
 | `make sndr CORNER=slow_hot` | the model's block simulations at one corner, then the model on a -6 dBFS coherent tone, printing SNDR from a 16384-point FFT and the parameters the model took |
 | `make flow` | the logic through the OpenROAD flow on sky130hd, printing violations and the worst setup and hold slack at the slow and fast Liberty corners |
 | `make transfer` | whole modulator at tt at seven DC inputs from -0.75 to +0.75 FS, with the model at each, outside CI |
-| `make plots` | the datasheet's plots from the runs of `make signoff` and `make transfer` (doc/plots.py) |
+| `make plots` | the datasheet's plots from the runs of `make signoff` and `make transfer` (doc/plots.py, which also takes the names of single plots) |
 | `make test` | Python unit tests of the measurement, spectrum and model code |
 | `make netlist`, `make cosim` | xschem netlists of the leaf cells, and the Verilator library of the logic for d_cosim |
-| `make signoff` | `signoff run` on signoff/baceld.toml and signoff/quantizer.toml, side by side |
+| `make signoff` | `signoff run` on signoff/baceld.toml, and beside it on signoff/quantizer.toml and then signoff/ota.toml |
 
 ## Sign-off
 
-The project needs the `signoff` command, installed on the machine. `signoff run` runs every bench at the corners of the limits file that a configuration includes (a copy of the locked limits), holds each figure to its row, and ends with one verdict line. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failed item is listed in signoff/pending, which would also list any part of the specification not yet built. Every part is built now, and the list holds the two trim rows and the CI ledger.
+The project needs the `signoff` command, installed on the machine. `signoff run` runs every bench at the corners of the limits file that a configuration includes (a copy of the locked limits), holds each figure to its row, and ends with one verdict line. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failed item is listed in signoff/pending, which would also list any part of the specification not yet built. The list holds the CI ledger and the extracted OTA in the models configuration.
 
 - signoff/baceld.toml (kind models) holds every row of the specification and the project's own rows. The leaf cells are listed there, the quantizer with its layout, so every bench simulates the extracted quantizer. The integrators and the modulator are included by the decks. The modulator and sndr benches are commands that write their decks from the same files, with the corner's header and netlist, and list every leaf cell in `cell`.
 - signoff/quantizer.toml (kind analog) holds the drawn quantizer alone, with DRC, LVS, capacitance extraction and the residual offset on the extracted layout. It sets `residual_only`, so its calibration bench measures the trip point at the code found and no other.
+- signoff/ota.toml (kind analog) holds the drawn OTA alone, with DRC, LVS, capacitance extraction and ota1_gain on the extracted OTA at the four corners. It simulates Magic's extraction with the parallel fingers merged into one transistor each and wiring capacitors under 0.1 fF dropped (layout/merge_fingers.py, which `make` runs after `signoff extract`), because the unmerged netlist took three times as long.
+- The models configuration still simulates the OTA's schematic. With the merged extracted OTA in its benches, settling and the differential phase margin held, but cm_stability read 22.7 to 32.8 deg against 45, from a second unity crossing of OTA2's common-mode loop near 220 MHz that the schematic does not show (doc/notes/ota-layout.md). The item stands in signoff/pending, and the schematic carries no estimated wire loads inside the cell since the layout replaced them.
 
 ## CI ledger
 
-From the same run on this machine (8 cores), which took 34.9 minutes from start to both verdicts and 242 core-minutes (the user and system time of the whole run, measured by /usr/bin/time). The per-bench minutes are the wall time of each run summed, from the times of the files in its run folder, with both configurations running side by side on the 8 cores, so they add up to more than the core time.
+Two clean clones of commit 8a109aa ran `.ci/run` at the same time on this 8-core machine, one held to cores 2 to 7 by taskset and the other to cores 0 and 1, each with an empty HOME. The first took 46.1 minutes from start to the three verdicts and 251 core-minutes (the user and system time of the whole run, measured by /usr/bin/time). The per-bench minutes below are the wall time of each run summed, from the times of the files in its run folder. The three configurations run side by side and signoff starts more runs than the six cores, so they add up to more than the core time.
 
 | Bench | Runs | Minutes | Each |
 |---|---|---|---|
-| calibration (baceld) | 32 (4 corners, 8 samples) | 99 | 3.1 |
-| calibration (quantizer, residual only) | 8 (tt, 8 samples) | 32 | 4.0 |
-| modulator, with the model's block simulations | 8 (4 corners, +0.5 and -0.5 FS) | 90 | 11.2 |
-| insitu | 8 (4 corners, 2 samples) | 23 | 2.8 |
-| sndr, block simulations and the model | 4 | 15 | 3.8 |
-| ota_gain | 5 (4 corners and the fast, hot crossing) | 4.7 | 0.9 |
-| settling | 5 | 3.4 | 0.7 |
-| stability | 4 | 3.1 | 0.8 |
-| flow | 1 | 1.8 | 1.8 |
-| clocks | 4 | 0.7 | 0.2 |
-| switch_ron, logic, walking_one | 4 | under 0.2 | under 0.1 |
-| planted faults (baceld) | 3 | 1.9 | |
-| DRC, LVS, extraction and the quantizer's fault | | under 1 | |
+| calibration (baceld) | 32 (4 corners, 8 samples) | 100 | 3.1 |
+| calibration (quantizer, residual only) | 8 (tt, 8 samples) | 30 | 3.8 |
+| modulator, with the model's block simulations at +0.5 FS only | 8 (4 corners, +0.5 and -0.5 FS) | 86 | 10.8 |
+| insitu | 8 (4 corners, 2 samples) | 26 | 3.2 |
+| sndr, block simulations and the model with four seeds | 4 | 15 | 3.8 |
+| ota_gain on the extracted OTA (ota) | 4 | 11 | 2.8 |
+| ota_gain (baceld) | 5 (4 corners and the fast, hot crossing) | 7.2 | 1.4 |
+| stability | 4 | 4.1 | 1.0 |
+| settling | 5 | 3.7 | 0.7 |
+| flow | 1 | 1.6 | 1.6 |
+| clocks, noise, switch_ron, logic, walking_one | 12 | 1.3 | under 0.3 |
+| planted faults (baceld) | 3 | 3.0 | |
+| DRC, LVS, extraction and the faults of both drawn blocks | | about 1 | |
 
-A second run of `.ci/run` on a clean clone of the same commit, held to 2 of the 8 cores by taskset, was green in 109.7 minutes and 215 core-minutes, inside the 120-minute CI limit by about 10 minutes. For its first 48 minutes the other six cores ran the release runs described under Results, so it was not alone on the machine. Both totals are over the 200 core-minutes that we aim for, and the 8-core run is over the 30 minutes aimed at. The model's block simulations (capacitors, OTA transfer, settling, calibration trip points, adder and noise) take about 3 core-minutes a run in the 12 runs of the modulator and sndr benches, about 38 core-minutes in all, and the calibration benches carry most of the rest. The overrun is listed in signoff/pending.
+The ledger is over the 150 core-minutes that we aim for. The trim change left each calibration run at about 1.9 core-minutes measured alone (the bench's search and bisection were shortened, but the new quantizer costs more a clock), against the 1.5 aimed at, and the calibration benches carry over 40 % of the run-minutes. The OTA's configuration added about 12 run-minutes, and the stability bench now converts for 64 clocks before it freezes a phase, so that the CMFB settles. The model's block simulations now run in the four +0.5 FS modulator runs and the four sndr runs only. The overrun is listed in signoff/pending.
+
+The clone held to cores 0 and 1 was still running when this ledger was written, 52 minutes after it started, with the quantizer's and the OTA's sign-offs ended (both SIGNOFF PASS) and the models configuration in its modulator runs.

@@ -4,16 +4,16 @@ BACELD is a second-order discrete-time delta-sigma modulator for SKY130 (sky130A
 
 ## Key figures
 
-All figures on this page come from one run of `.ci/run` on a clean clone of main at commit 34056b8 (2026-12-22), called the sign-off run below, unless a line names another run. The quantizer is simulated from its extracted layout (capacitance only) and every other block from its schematic.
+All figures on this page come from one run of `.ci/run` on a clean clone of main at commit 8a109aa (2026-12-23), called the sign-off run below, unless a line names another run. The quantizer is simulated from its extracted layout (capacitance only) and every other block from its schematic. The OTA's layout is signed off on its own (signoff/ota.toml), and the whole-modulator benches still use its schematic.
 
 | Figure | Value | Source |
 |---|---|---|
-| SNDR at -6 dBFS, 48.8 kHz tone | 67.7 dB worst (tt), 68.5 dB best (slow_cold) | model with block parameters of each corner |
-| In-band input-referred thermal noise | 29 uV to 39 uV rms over the corners (230 uV to 310 uV a sample) | estimate from .noise of the first integrator |
-| DC bitstream mean error at +-0.5 FS | 0.048 % FS or less | schematics and extracted quantizer |
-| Power while converting | 2.55 mW at tt and 1.8 V, 2.84 mW at fast_cold and 1.98 V | schematics and extracted quantizer |
-| Calibration | 40 clocks, residual offset 1.77 mV or less over 32 mismatch samples | extracted quantizer |
-| Area | about 0.047 mm2 (estimate) | see Area |
+| SNDR at -6 dBFS, 48.8 kHz tone | 67.0 dB worst (slow_hot), 67.8 dB best (slow_cold), each the lowest of four noise seeds | model with block parameters of each corner |
+| In-band input-referred noise | 27 uV to 35 uV rms over the corners: sampled white noise of integrator 1's switches and OTA1 above the band (193 uV to 254 uV a sample, spread over the Nyquist band) with OTA1's own noise from 100 Hz to 250 kHz, flicker included (12.1 uV to 14.5 uV) | estimate from .noise of the first integrator frozen in each phase |
+| DC bitstream mean error at +-0.5 FS | 0.442 % FS or less (slow_cold), 0.073 % FS at tt | schematics and extracted quantizer |
+| Power while converting | 2.53 mW at tt and 1.8 V | schematics and extracted quantizer |
+| Calibration | 40 clocks, residual offset 1.90 mV or less over 32 mismatch samples | extracted quantizer |
+| Area | about 0.070 mm2, of which the two OTAs and the quantizer are drawn | see Area |
 
 ## Ports
 
@@ -52,49 +52,50 @@ Worst is the worst over tt, slow_cold, slow_hot and fast_cold, and over the 8 mi
 
 | Row | Limit | Worst | Where | Margin | Source |
 |---|---|---|---|---|---|
-| sndr, SNDR at -6 dBFS | at least 60 dB | 67.74 dB | tt | 7.74 dB | model |
-| sndr_stretch | at least 64 dB (stretch) | 67.74 dB | tt | 3.74 dB | model |
-| model_agreement, model mean against the transistors' | 0.5 % FS | 0.0605 % FS | fast_cold | 0.44 % FS | model and schematic |
-| dc_mean_typical, mean error at +0.5 FS | 1 % FS | 0.0061 % FS | tt | 0.99 % FS | schematic |
-| dc_mean | 1 % FS | 0.0484 % FS | slow_hot | 0.95 % FS | schematic |
-| power | 6.5 mW | 2.55 mW | tt | 3.95 mW | schematic |
-| residual_offset, after trim | 3 mV | 1.77 mV | tt sample 4 | 1.23 mV | extracted quantizer |
-| raw_offset, before trim (printed only) | none | 5.97 mV | over 32 samples | | extracted quantizer |
+| sndr, SNDR at -6 dBFS, lowest of four seeds | at least 60 dB | 67.00 dB | slow_hot | 7.00 dB | model |
+| sndr_stretch | at least 64 dB (stretch) | 67.00 dB | slow_hot | 3.00 dB | model |
+| model_agreement, model mean against the transistors' | 0.5 % FS | 0.400 % FS | slow_cold | 0.10 % FS | model and schematic |
+| dc_mean_typical, mean error at +0.5 FS | 1 % FS | 0.0727 % FS | tt | 0.93 % FS | schematic |
+| dc_mean | 1 % FS | 0.442 % FS | slow_cold | 0.56 % FS | schematic |
+| power | 6.5 mW | 2.53 mW | tt | 3.97 mW | schematic |
+| residual_offset, after trim | 3 mV | 1.90 mV | fast_cold sample 8 | 1.10 mV | extracted quantizer |
+| raw_offset, before trim (printed only) | none | 5.73 mV | over 32 samples | | extracted quantizer |
 | calibration_time | 128 clocks | 40 clocks | every run | 88 clocks | extracted quantizer |
-| ota1_gain over +-0.5 V | at least 55 dB | 58.09 dB | slow_hot | 3.09 dB | schematic |
-| settling, 14 ns into phase 2 | 1 % | 0.44 % | fast_cold | 0.56 % | schematic |
-| stability, differential phase margin | at least 60 deg | 72.5 deg | fast_cold | 12.5 deg | schematic |
-| cm_stability, CMFB phase margin | at least 45 deg | 89.1 deg | tt | 44.1 deg | schematic |
-| logic_bench, failed checks | 0 | 0 of 28171 | RTL | | Icarus |
+| ota1_gain over +-0.5 V | at least 55 dB | 56.79 dB | slow_hot | 1.79 dB | schematic |
+| ota1_gain, OTA alone | at least 55 dB | 55.62 dB | slow_hot | 0.62 dB | extracted OTA |
+| settling, 14 ns into phase 2 | 1 % | 0.457 % | fast_cold | 0.54 % | schematic |
+| stability, differential phase margin | at least 60 deg | 63.9 deg | fast_cold | 3.9 deg | schematic |
+| cm_stability, CMFB phase margin | at least 45 deg | 97.4 deg | slow_cold | 52.4 deg | schematic |
+| logic_bench, failed checks | 0 | 0 | RTL | | Icarus |
 | logic_reset, unknown outputs after reset | 0 | 0 | RTL | | Icarus |
 | flow_violations | 0 | 0 | routed logic | | OpenROAD on sky130hd |
-| setup_slack, slow and fast Liberty, 5 % derate | at least 0 ns | 3.93 ns | reset bound at slow | 3.93 ns | routed logic, OpenRCX parasitics |
-| hold_slack, slow and fast Liberty, 5 % derate | at least 0 ns | 0.226 ns | register to register at fast | 0.226 ns | routed logic, OpenRCX parasitics |
-| quantizer_area (reported) | none | 1100.9 um2 | layout | | layout |
-| dc_mean_negative, mean error at -0.5 FS | 1 % FS | 0.0484 % FS | slow_hot | 0.95 % FS | schematic |
-| summing_cm, summing nodes against vcmi | 25 mV | 10.8 mV | fast_cold | 14.2 mV | schematic |
+| setup_slack, slow Liberty with max RC, 5 % derate | at least 0 ns | 3.91 ns | reset bound at slow | 3.91 ns | routed logic, OpenRCX parasitics |
+| hold_slack, fast Liberty with min RC, 5 % derate | at least 0 ns | 0.224 ns | register to register at fast | 0.224 ns | routed logic, OpenRCX parasitics |
+| quantizer_area (reported) | none | 1278.2 um2 | GDS bounding box | | layout |
+| dc_mean_negative, mean error at -0.5 FS | 1 % FS | 0.442 % FS | slow_cold | 0.56 % FS | schematic |
+| summing_cm, summing nodes against vcmi | 25 mV | 10.4 mV | fast_cold | 14.6 mV | schematic |
+| state_agreement, rms and peak of x1 and x2 | 25 % | 24.27 % | fast_cold | 0.73 % | model and schematic |
+| ota1_noise, OTA1's in-band noise at the input | 15 uV | 14.52 uV | slow_hot | 0.48 uV | schematic, estimate from .noise |
 | dac_code_in_phase2 | 0 | 0 | every corner | | schematic |
 | undecided_modulator and undecided_calibration | 0 | 0 | every run | | schematic, extracted quantizer |
-| insitu_codes, codes with a live input | 1 code | 1 code | tt sample 2 | 0 | extracted quantizer |
-| trim_step, largest local step | 2 mV | 2.19 mV | fast_cold sample 5 | missed by 0.19 mV | extracted quantizer |
-| trim_range from code 16 | at least 16 mV | 15.19 mV | slow_cold sample 8 | missed by 0.81 mV | extracted quantizer |
+| insitu_codes, codes with a live input | 1 code | 1 code | tt sample 1 | 0 | extracted quantizer |
+| trim_step, largest local step | 2 mV | 1.904 mV | tt sample 2 | 0.096 mV | extracted quantizer |
+| trim_range from the balance point | at least 16 mV | 17.10 mV | slow_cold sample 3 | 1.10 mV | extracted quantizer |
 | switch_settling, R C ln(4096) | 7 ns | 5.38 ns | slow_cold | 1.62 ns | schematic |
 | clock non-overlap | 0.5 ns to 1.5 ns | 0.535 ns to 1.462 ns | fast_cold, slow_cold | 35 ps, 38 ps | schematic |
-| stability_operating_point | 10 mV | 0.023 mV | fast_cold | | schematic |
-| stability_control_hold | 2 mV | 0.96 mV | fast_cold | 1.04 mV | schematic |
+| stability_operating_point | 10 mV | 0.026 mV | fast_cold | | schematic |
+| stability_control_hold | 2 mV | 1.81 mV | slow_hot | 0.19 mV | schematic |
 | cosim_binding, mismatched bits | 0 | 0 | no corner | | co-simulated logic |
-| ota1_gain_fast_hot (ff, 1.62 V, 85 C) | at least 55 dB | 57.71 dB | crossing | 2.71 dB | schematic |
-| settling_fast_hot (ff, 1.62 V, 85 C) | 1 % | 0.39 % | crossing | 0.61 % | schematic |
+| ota1_gain_fast_hot (ff, 1.62 V, 85 C) | at least 55 dB | 56.52 dB | crossing | 1.52 dB | schematic |
+| settling_fast_hot (ff, 1.62 V, 85 C) | 1 % | 0.367 % | crossing | 0.63 % | schematic |
 
-The two trim rows are open. No trim unit width meets both, because wider units stop adding range while the step keeps growing (doc/notes/trim-width.md). The residual offset that they protect keeps 1.23 mV to its limit. The loop shapes comparator offsets: in a scratch run of baceld/model.py with the plan's ratios and 300 uV of noise a sample, trip points moved by 3 mV either way changed SNDR at -6 dBFS by 0.6 dB or less, about the spread between noise seeds.
-
-The model's agreement at -0.5 FS is printed by the same runs but judged by no row: 0.0303, 0.0003, 0.0056 and 0.0484 % FS at tt, slow_cold, slow_hot and fast_cold.
+Both trim rows are met with the complementary low-Vt trim arrays (doc/notes/trim-units.md), the step with 0.1 mV to spare. The loop shapes comparator offsets: in a scratch run of baceld/model.py with the plan's ratios and 300 uV of noise a sample, trip points moved by 3 mV either way changed SNDR at -6 dBFS by 0.6 dB or less, about the spread between noise seeds.
 
 ## Curves
 
 Each plot is made by doc/plots.py (`make plots`) from the run it names.
 
-The model's output spectrum at -6 dBFS at the worst corner of the sign-off run (tt). The noise rises at 40 dB a decade above the 250 kHz band edge (dashed).
+The model's output spectrum at -6 dBFS at the worst corner of the sign-off run (slow_hot, seed 1). The noise rises at 40 dB a decade above the 250 kHz band edge (dashed).
 
 ![Model spectrum](sndr_spectrum.png)
 
@@ -102,7 +103,7 @@ SNDR against input level from the model, in the sign-off run's sndr bench at eac
 
 ![SNDR against level](sndr_levels.png)
 
-DC transfer on transistors at tt, from `make transfer` on the tree of commit 34056b8 (schematics and extracted quantizer), with the model's mean at each input. The transistors stay within 0.02 % FS of the input from -0.75 FS to +0.75 FS and the model within 0.061 % FS of the transistors.
+DC transfer on transistors at tt, from `make transfer` on the tree of commit 34056b8 (schematics and extracted quantizer), with the model's mean at each input. That tree had the earlier OTA and trim array, and the sweep was not run again on the present circuit. The transistors stay within 0.02 % FS of the input from -0.75 FS to +0.75 FS and the model within 0.061 % FS of the transistors.
 
 ![DC transfer](dc_transfer.png)
 
@@ -114,27 +115,31 @@ The quantizer layout, drawn by layout/quantizer.tcl and pictured by layout/pictu
 
 ![Quantizer layout](quantizer_layout.png)
 
+The OTA layout, drawn by layout/ota.tcl and pictured by layout/picture.py.
+
+![OTA layout](ota_layout.png)
+
 ## Area
 
-The quantizer's area is read from its layout (1100.9 um2, bounding box). The routed logic fills a die of 80 um by 80 um (6400 um2) in the OpenROAD flow. The rest is an estimate by doc/area.py from the netlists of commit 34056b8, which takes four times the gate area of each transistor and a 2 um border round each MIM plate. No layout of these blocks exists.
+The drawn blocks' areas are read from their layout runs: the quantizer 1266.24 um2 (1278.2 um2 as signoff's bounding box, which takes in the implants past the rails) and the OTA 20629.63 um2, used twice. The routed logic fills a die of 80 um by 80 um (6400 um2) in the OpenROAD flow. The rest is an estimate by doc/area.py from the netlists of commit 8a109aa, which takes four times the gate area of each transistor and a 2 um border round each MIM plate. No layout of these blocks exists.
 
 | Block | Transistors (um2, estimate) | MIM (um2, estimate) |
 |---|---|---|
-| integrator1 (OTA, switches, Cs1, Ci1) | 9823 | 5026 |
-| integrator2 | 9770 | 1947 |
+| integrator1 without its OTA (switches, Cs1, Ci1) | 472 | 4686 |
+| integrator2 without its OTA | 419 | 1607 |
 | dac | 624 | 1374 |
 | adder | 243 | 2297 |
-| bias | 707 | 7540 |
+| bias | 1699 | 7540 |
 | clockgen | 92 | 0 |
-| modulator without the quantizer and the logic | 21259 | 18184 |
+| modulator without the OTAs, the quantizer and the logic | 3550 | 17504 |
 
-With the quantizer and the logic this comes to about 0.047 mm2, before any wiring between the blocks.
+With the two OTAs, the quantizer and the logic this comes to about 0.070 mm2, before any wiring between the blocks. The OTAs take about 0.041 mm2 of it, most of it the 500/5 um current sinks that keep OTA1's flicker noise down, so the plan's 0.05 mm2 is exceeded.
 
 ## Model and its limits
 
-The SNDR rows come from the behavioural model (baceld/model.py), which takes its parameters from block simulations at each corner in the same run. It contains the capacitor ratios of the netlists, the OTA's static transfer, incomplete settling of the first integrator, the trimmed trip points of both comparators and an input-referred thermal noise. The noise is an estimate from .noise of the first integrator frozen in each phase, because ngspice has no periodic noise analysis. The model leaves out the second integrator's settling, clock jitter, flicker noise at the modulator input, reference noise and any nonlinearity of the switches, so its SNDR is an upper bound on those counts. The modulator bench compares the model's bitstream mean with the transistors' at the same input and corner (model_agreement).
+The SNDR rows come from the behavioural model (baceld/model.py), which takes its parameters from block simulations at each corner in the same run. It contains the capacitor ratios of the netlists, the OTA's static transfer out to where its gain collapses, incomplete settling of the first integrator, the trimmed trip points of both comparators, and two noise terms at the input: the sampled white noise of the first integrator's switches and OTA1 above the band, spread over the Nyquist band, and OTA1's noise from 100 Hz to 250 kHz, flicker included, added in band as it is. Both are estimates from .noise of the first integrator frozen in each phase, because ngspice has no periodic noise analysis. The SNDR row takes the lowest of four noise seeds. The model leaves out the second integrator's settling and noise, clock jitter, reference noise and any nonlinearity of the switches, so its SNDR is an upper bound on those counts. The modulator bench compares the model's bitstream mean (model_agreement) and the rms and peak of both integrator states (state_agreement) with the transistors' at the same input and corner.
 
 ## Open items
 
-- trim_step and trim_range, as above.
-- The CI run takes 242 core-minutes and 35 minutes on 8 cores (215 core-minutes and 110 minutes held to 2 cores), above the 200 core-minutes and 30 minutes aimed at. The model's block simulations in the 12 runs of the modulator and sndr benches add about 38 core-minutes.
+- The whole-modulator benches simulate the OTA's schematic, because cm_stability misses with the extracted OTA (doc/notes/ota-layout.md).
+- The CI run takes about 250 core-minutes, above the 150 aimed at (README, CI ledger).
