@@ -13,6 +13,7 @@ BENCHES = [
     ("switch_ron", "bootstrapped switch and transmission gate"),
     ("ota_gain", "bias and OTA1"),
     ("settling", "first integrator with its loads"),
+    ("noise", "OTA1's in-band noise, first integrator frozen"),
     ("stability", "both integrators, both phases"),
     ("dac", "DAC"),
     ("adder", "adder"),

@@ -63,6 +63,7 @@ Every figure below comes from one run of `.ci/run` on a clean clone of main with
 | model_agreement, model mean against the transistors' | 0.5 % FS | 0.400 % FS | slow_cold | 0.10 % FS | model and modulator |
 | state_agreement, rms and peak of x1 and x2, model against transistors | 25 % | 24.27 % | fast_cold | 0.73 % | model and modulator |
 | ota1_noise, OTA1's noise at the input, 100 Hz to 250 kHz (estimate) | 15 uV | 14.52 uV | slow_hot | 0.48 uV | schematic, noise |
+| ota1_noise_fast_hot (ff, 1.62 V, 85 C), from the crossing run | 15 uV | 15.02 uV | crossing | missed by 0.02 uV | schematic, noise |
 | ota1_gain over +-0.5 V | at least 55 dB | 56.79 dB | slow_hot | 1.79 dB | schematic, ota_gain |
 | ota1_gain, OTA alone | at least 55 dB | 55.62 dB | slow_hot | 0.62 dB | extracted OTA, signoff/ota.toml |
 | ota1_gain_fast_hot (ff, 1.62 V, 85 C) | at least 55 dB | 56.52 dB | crossing | 1.52 dB | schematic, ota_gain |
@@ -92,7 +93,7 @@ The SNDR at each corner was 67.71 dB (tt), 67.78 dB (slow_cold), 67.00 dB (slow_
 
 Three figures sit close to their limits. state_agreement is set by the state peaks at fast_cold, 209.8 mV (x1) and 217.6 mV (x2) on the transistors against 160.1 mV and 164.8 mV in the model. The rms figures agree within 11 % at every corner. At +0.5 FS the loop sits on a limit cycle that the capacitor ratios pick, which makes the peaks fragile (doc/notes/model-reference.md), and we have not checked whether the larger transistor peaks at fast_cold come from that or from a block. trim_step keeps 0.1 mV, and ota1_noise 0.5 uV at slow_hot. The phase margin (63.9 deg) and the OTA gain on the schematic (56.8 dB) are under the 65 deg and 57 dB that we aim for, because the long sinks that quiet OTA1 load its fold nodes (doc/notes/ota-flicker.md). The mean error at +0.5 FS grew from 0.05 % FS to 0.44 % FS at slow_cold with the new OTA and quantizer, and the model follows only part of it (0.40 % FS of difference). We have not found its cause.
 
-All five planted faults were caught in the same run: the narrow transmission-gate PMOS by switch_settling (32.2 ns), the OTA current sources drawn at half length by ota1_gain (17.5 dB at slow_hot), the majority off by one in the logic by logic_bench (3819 failures), the missing spine via of the quantizer by LVS, and the missing via under the OTA's CMFB capacitors by LVS. The comparator, adder and DAC benches in signoff/baceld.toml are design benches that no row uses, so `signoff run` reports them as not run. The crossings of the specification's ranges in doc/crossings.md were run on the earlier OTA and quantizer and were not run again. The datasheet (doc/datasheet.md) has the model's curves, the transistor-level DC transfer and the area.
+All five planted faults were caught in the same run: the narrow transmission-gate PMOS by switch_settling (32.2 ns), the OTA current sources drawn at half length by ota1_gain (17.5 dB at slow_hot), the majority off by one in the logic by logic_bench (3819 failures), the missing spine via of the quantizer by LVS, and the missing via under the OTA's CMFB capacitors by LVS. The comparator, adder and DAC benches in signoff/baceld.toml are design benches that no row uses, so `signoff run` reports them as not run. The crossings of the specification's ranges were run again on this circuit by `make crossings` after the sign-off run (doc/crossings.md, schematics and extracted quantizer, nominal devices), with the noise bench added. Every row held there except OTA1's in-band noise at ff, 1.62 V and 85 C, 15.02 uV against 15 uV. That case is now the project row ota1_noise_fast_hot, which is listed in signoff/pending and was not in the run above. The datasheet (doc/datasheet.md) has the model's curves, the transistor-level DC transfer and the area.
 
 ## Quantizer layout
 
@@ -155,7 +156,7 @@ make check               # tests: Python packages, build, unit tests, then signo
 
 ## Sign-off
 
-The project needs the `signoff` command, installed on the machine. `signoff run` runs every bench at the corners of the limits file that a configuration includes (a copy of the locked limits), holds each figure to its row, and ends with one verdict line. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failed item is listed in signoff/pending, which would also list any part of the specification not yet built. The list holds the CI ledger and the extracted OTA in the models configuration.
+The project needs the `signoff` command, installed on the machine. `signoff run` runs every bench at the corners of the limits file that a configuration includes (a copy of the locked limits), holds each figure to its row, and ends with one verdict line. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failed item is listed in signoff/pending, which would also list any part of the specification not yet built. The list holds the CI ledger, OTA1's noise at the fast, hot, low-supply crossing, and the extracted OTA in the models configuration.
 
 - signoff/baceld.toml (kind models) holds every row of the specification and the project's own rows. The leaf cells are listed there, the quantizer with its layout, so every bench simulates the extracted quantizer. The integrators and the modulator are included by the decks. The modulator and sndr benches are commands that write their decks from the same files, with the corner's header and netlist, and list every leaf cell in `cell`.
 - signoff/quantizer.toml (kind analog) holds the drawn quantizer alone, with DRC, LVS, capacitance extraction and the residual offset on the extracted layout. It sets `residual_only`, so its calibration bench measures the trip point at the code found and no other.
