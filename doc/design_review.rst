@@ -306,7 +306,8 @@ budgets and the drawn OTA were revised from its findings, and the project's fixe
        cascodes at 80/0.5 um so the fold pole clears the long sinks, and the bias cell's vbn devices at the same
        length (see the OTA flicker note). The model adds OTA1's in-band noise as .noise gives it over 100 Hz to
        250 kHz, flicker included, as a term of its own.
-     - ``ota1_noise`` (``noise.ota_inband_noise_uv``, 15 uV at most, four corners); ``sndr``
+     - ``ota1_noise`` (``noise.ota_inband_noise_uv``, 15 uV at most, four corners); ``ota1_noise_fast_hot``
+       (ff, 1.62 V, 85 C, 15.02 uV in the crossing run, listed in signoff/pending); ``sndr``
    * - N2
      - The noise deck read phase 2 across Ci1, 26 % above the charge that leaves Cs1 and Cd1.
      - moderate
