@@ -185,4 +185,4 @@ Two clean clones of commit 8a109aa ran `.ci/run` at the same time on this 8-core
 
 The ledger is over the 150 core-minutes that we aim for. The trim change left each calibration run at about 1.9 core-minutes measured alone (the bench's search and bisection were shortened, but the new quantizer costs more a clock), against the 1.5 aimed at, and the calibration benches carry over 40 % of the run-minutes. The OTA's configuration added about 12 run-minutes, and the stability bench now converts for 64 clocks before it freezes a phase, so that the CMFB settles. The model's block simulations now run in the four +0.5 FS modulator runs and the four sndr runs only. The overrun is listed in signoff/pending.
 
-The clone held to cores 0 and 1 was still running when this ledger was written, 52 minutes after it started, with the quantizer's and the OTA's sign-offs ended (both SIGNOFF PASS) and the models configuration in its modulator runs.
+The clone held to cores 0 and 1 was green as well (rc 0, SIGNOFF PASS for all three configurations) in 112.8 minutes and 220 core-minutes. That is inside CI's 120 minutes by 7 minutes but over the 90 minutes that we aim for on 2 cores, so a 2-core machine has almost no room left. For its first 46 minutes the other six cores ran the first clone, so neither run was alone on the machine.

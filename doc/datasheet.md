@@ -143,4 +143,4 @@ The SNDR rows come from the behavioural model (baceld/model.py), which takes its
 
 - OTA1's in-band noise is 15.02 uV at ff, 1.62 V and 85 C against its 15 uV row, in the crossing run after the sign-off run (doc/crossings.md).
 - The whole-modulator benches simulate the OTA's schematic, because cm_stability misses with the extracted OTA (doc/notes/ota-layout.md).
-- The CI run takes about 250 core-minutes, above the 150 aimed at (README, CI ledger).
+- The CI run takes about 250 core-minutes, above the 150 aimed at, and 112.8 minutes held to 2 cores, above the 90 aimed at (README, CI ledger).
