@@ -1,6 +1,6 @@
 # Stability testbench built from the integrators
 
-The stability testbench now builds both loops from the real circuit: the integrator networks with their own switches, the two OTAs, the DAC on the first summing nodes, the second integrator and the adder as loads, clockgen driven through 50 Ohm and the bias cell. It converts a zero input at DAC code 0 for 24 clocks after 16 clocks of reset. Each phase is then frozen by holding clk at a DC level, the differential loops are measured with Tian probes between each OTA and its network, and the CMFB loops with Blackman's formula at ctrl. Five problems came up on the way.
+The stability testbench now builds both loops from the real circuit: the integrator networks with their own switches, the two OTAs, the DAC on the first summing nodes, the second integrator and the adder as loads, clockgen driven through 50 Ohm and the bias cell. It converts a zero input at DAC code 0 for 64 clocks after 16 clocks of reset, with ctrl started at vbn (24 clocks from the operating point were enough for the first OTA but not for the long-sink OTA, see ota-flicker.md). Each phase is then frozen by holding clk at a DC level, the differential loops are measured with Tian probes between each OTA and its network, and the CMFB loops with Blackman's formula at ctrl. Five problems came up on the way.
 
 ## The previous testbench measured integrators in reset
 
