@@ -171,6 +171,31 @@ def read_codes(time, code1, code0, edges, vdd):
     return decode(samples_at(time, code1, instants), samples_at(time, code0, instants), vdd)
 
 
+# START-UP
+def final_level(values, count, spread):
+    """Mean of the last count values, which must lie within spread of each other."""
+    values = finite(values)
+    if values.size < count:
+        raise RecordError(f"only {values.size} samples, {count} needed for a final level")
+    tail = values[-count:]
+    if np.ptp(tail) > spread:
+        raise RecordError(f"the last {count} samples still span {np.ptp(tail) * 1e3:.2f} mV")
+    return float(tail.mean())
+
+
+def settled_from(instants, values, final, band):
+    """First instant from which every value stays within band of final."""
+    instants, values = finite(instants), finite(values)
+    if instants.size != values.size:
+        raise RecordError("instants and values differ in length")
+    outside = np.flatnonzero(np.abs(values - final) > band)
+    if outside.size == 0:
+        return float(instants[0])
+    if outside[-1] == values.size - 1:
+        raise RecordError("the last sample is still outside the band")
+    return float(instants[outside[-1] + 1])
+
+
 # FIGURES
 def error_pct_fs(mean, level):
     """Distance of a bitstream mean from the input, both in full-scale units, in % of full scale."""

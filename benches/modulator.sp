@@ -2,7 +2,8 @@ BACELD modulator from a supply ramp: reset, calibration, then a DC input
 .param vin=0.5
 .param period=31.25n
 .param ramp=0.5u
-.param release=1u
+.param hold=2u
+.param release={ramp + hold}
 .param stop={release + 344*period}
 
 .include $ROOT/spice/modulator.sp
@@ -27,6 +28,7 @@ rinn vinn_source vinn 100
 vvin vin_level 0 {vin}
 
 * CLOCK AND RESET
+* rst_n is released after the datasheet's hold, once vcmi has come down to its level.
 vclk clk_source 0 pulse(0 {vdd} {ramp} 200p 200p {period/2 - 200p} {period})
 rclk clk_source clk 50
 vrst rst_source 0 pwl(0 0 {release} 0 {release + 200p} {vdd})

@@ -38,12 +38,13 @@ C {lab_pin.sym} 80 -500 0 0 {name=l14 lab=vbp}
 C {lab_pin.sym} 120 -530 0 1 {name=l15 lab=vdd}
 C {lab_pin.sym} 120 -500 0 1 {name=l16 lab=vdd}
 T {same density and L as the OTA tail and loads} 160 -510 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 700 -500 0 0 {name=MP2 L=1 W=18.0 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 700 -500 0 0 {name=MP2 L=1 W=144 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 -470 0 1 {name=l17 lab=vbn}
 C {lab_pin.sym} 680 -500 0 0 {name=l18 lab=vbp}
 C {lab_pin.sym} 720 -530 0 1 {name=l19 lab=vdd}
 C {lab_pin.sym} 720 -500 0 1 {name=l20 lab=vdd}
-T {10 uA into vbn} 760 -510 0 0 0.2 0.2 {}
+T {80 uA into vbn} 760 -510 0 0 0.2 0.2 {}
+T {vbn drives the gates of the OTAs' 500/5 um sinks, and 80 uA brings it up within about 1 us of the supply.} 760 -490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 -500 0 0 {name=MP3 L=1 W=18.0 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 -470 0 1 {name=l21 lab=vbnc}
 C {lab_pin.sym} 980 -500 0 0 {name=l22 lab=vbp}
@@ -70,12 +71,12 @@ C {lab_pin.sym} 420 -410 0 1 {name=l35 lab=psrc}
 C {lab_pin.sym} 420 -380 0 1 {name=l36 lab=vdd}
 T {cascode density at 10 uA} 460 -390 0 0 0.2 0.2 {}
 T {NMOS SINK AND CASCODE GATES} 700 -320 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 -200 0 0 {name=MN4 L=5 W=18.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 700 -200 0 0 {name=MN4 L=5 W=145.6 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 -230 0 1 {name=l37 lab=vbn}
 C {lab_pin.sym} 680 -200 0 0 {name=l38 lab=vbn}
 C {lab_pin.sym} 720 -170 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} 720 -200 0 1 {name=l40 lab=vss}
-T {sink density at 10 uA} 760 -210 0 0 0.2 0.2 {}
+T {sink density at 80 uA} 760 -210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 -80 0 0 {name=MN5 L=2.5 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 -110 0 1 {name=l41 lab=nsrc}
 C {lab_pin.sym} 980 -80 0 0 {name=l42 lab=vbnc}
@@ -134,18 +135,18 @@ C {lab_pin.sym} 2080 -200 0 0 {name=l125 lab=ybuf}
 C {lab_pin.sym} 2120 -170 0 1 {name=l126 lab=qref}
 C {lab_pin.sym} 2120 -200 0 1 {name=l127 lab=vss}
 T {level shift, matched to MN11} 2140 -240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 -200 0 0 {name=MN11 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 -200 0 0 {name=MN11 L=1 W=32 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2420 -230 0 1 {name=l128 lab=vdd}
 C {lab_pin.sym} 2380 -200 0 0 {name=l129 lab=ybuf}
 C {lab_pin.sym} 2420 -170 0 1 {name=l130 lab=vcmi}
 C {lab_pin.sym} 2420 -200 0 1 {name=l131 lab=vss}
 T {follower keeps vcmi low impedance} 2440 -240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 -80 0 0 {name=MN12 L=5 W=3.87 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 -80 0 0 {name=MN12 L=5 W=61.92 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2420 -110 0 1 {name=l132 lab=vcmi}
 C {lab_pin.sym} 2380 -80 0 0 {name=l133 lab=vbn}
 C {lab_pin.sym} 2420 -50 0 1 {name=l134 lab=vss}
 C {lab_pin.sym} 2420 -80 0 1 {name=l135 lab=vss}
-T {same current as MN10} 2440 -40 0 0 0.2 0.2 {}
+T {sixteen times MN10, which pulls vcmi down from its start-up peak at about 2 V/us} 2440 -40 0 0 0.2 0.2 {}
 T {DECOUPLING} -200 0 0 0 0.3 0.3 {}
 T {vcmi takes the charge of the sampling capacitors every 31.25 ns, so it gets the largest capacitor.} -200 30 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -200 120 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}

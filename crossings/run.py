@@ -12,6 +12,7 @@ BENCHES = [
     ("clocks", "clock generator"),
     ("switch_ron", "bootstrapped switch and transmission gate"),
     ("ota_gain", "bias and OTA1"),
+    ("startup", "bias start-up, whole modulator held in reset"),
     ("settling", "first integrator with its loads"),
     ("noise", "OTA1's in-band noise, first integrator frozen"),
     ("stability", "both integrators, both phases"),

@@ -367,6 +367,11 @@ budgets and the drawn OTA were revised from its findings, and the project's fixe
        search and bisection were shortened, and the OTA configuration was added. The calibration runs still take
        about 1.9 core-minutes against the 1.5 aimed at, so the item stays open in signoff/pending.
      - the README's ledger, from two clean-clone runs side by side, one held to six cores and one to two
+   * - S1
+     - rst_n released 0.5 us after the supply ramp found vcmi near 0.8 V at slow_cold (mean error 0.442 % FS).
+     - serious
+     - 80 uA into vbn, vcmi follower at 27 uA, 2 us reset hold in the datasheet.
+     - ``vcmi_startup``, every corner
 
 Departures from the plan
 ------------------------

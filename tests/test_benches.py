@@ -8,6 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
 import modulator
 import sndr
+import startup_post
 from baceld import measure, model
 
 
@@ -73,3 +74,42 @@ def test_state_error_against_a_missing_figure_fails():
         modulator.state_error_pct(transistors, transistors)
     with pytest.raises(KeyError):
         modulator.state_error_pct({"x1_rms_mv": 1.0}, transistors)
+
+
+# START-UP BENCH
+def startup_record(tau=0.3e-6, stop=4e-6, ramp=20e-9):
+    """vdd stepped up in 20 ns, a 32 MHz p1 from the end of the ramp and vcmi falling from 1 V to 0.2 V."""
+    time = np.arange(0, stop, 0.5e-9)
+    period = 31.25e-9
+    vdd = 1.8 * np.clip(time / ramp, 0, 1)
+    p1 = np.where((time > ramp) & (((time - ramp) % period) < period / 2), 1.8, 0.0)
+    vcmi = 0.2 + 0.8 * np.exp(-np.clip(time - ramp, 0, None) / tau)
+    return {"time": time, "v(vdd)": vdd, "v(xmod.p1)": p1, "v(xmod.vcmi)": vcmi}
+
+
+def test_startup_known_answer():
+    figures = startup_post.vcmi_figures(startup_record())
+    # read at the end of each phase 1, so up to one clock late
+    assert 0.3 * np.log(80) <= figures["vcmi_settle_us"] <= 0.3 * np.log(80) + 0.032
+    assert figures["vcmi_final_v"] == pytest.approx(0.2, abs=1e-4)
+    assert figures["vcmi_peak_v"] < 1.0
+
+
+def test_startup_time_counts_from_the_end_of_the_ramp():
+    short = startup_post.vcmi_figures(startup_record(ramp=20e-9))["vcmi_settle_us"]
+    long = startup_post.vcmi_figures(startup_record(ramp=500e-9))["vcmi_settle_us"]
+    assert long == pytest.approx(short, abs=0.032)
+    doubled = startup_post.vcmi_figures(startup_record(tau=0.6e-6, stop=6e-6))["vcmi_settle_us"]
+    assert doubled == pytest.approx(2 * short, abs=0.064)
+
+
+def test_startup_record_that_ends_before_vcmi_settles_fails():
+    with pytest.raises(measure.RecordError):
+        startup_post.vcmi_figures(startup_record(tau=1e-6, stop=3e-6))
+
+
+def test_startup_record_without_vcmi_fails(tmp_path):
+    path = tmp_path / "startup.dat"
+    path.write_text("time v(vdd) v(xmod.p1)\n0 0 0\n1e-9 1.8 0\n")
+    with pytest.raises(measure.RecordError, match="no column"):
+        measure.read_record(path, startup_post.COLUMNS)

@@ -321,3 +321,61 @@ def test_lowest_in_either_order():
         measure.lowest([])
     with pytest.raises(measure.RecordError):
         measure.lowest([67.0, float("nan")])
+
+
+# START-UP
+def decay(instants, start, final, tau):
+    return final + (start - final) * np.exp(-instants / tau)
+
+
+def test_settling_of_a_decay_known_answer():
+    # 0.8 V above a 0.2 V level with tau = 0.3 us enters a 10 mV band at tau ln(80) = 1.315 us.
+    instants = np.arange(0, 4e-6, 31.25e-9)
+    settled = measure.settled_from(instants, decay(instants, 1.0, 0.2, 0.3e-6), 0.2, 0.010)
+    assert settled == pytest.approx(0.3e-6 * np.log(80), abs=31.25e-9)
+
+
+def test_settling_band_is_not_off_by_two():
+    instants = np.arange(0, 4e-6, 31.25e-9)
+    values = decay(instants, 1.0, 0.2, 0.3e-6)
+    wide = measure.settled_from(instants, values, 0.2, 0.020)
+    narrow = measure.settled_from(instants, values, 0.2, 0.005)
+    assert wide == pytest.approx(0.3e-6 * np.log(40), abs=31.25e-9)
+    assert narrow == pytest.approx(0.3e-6 * np.log(160), abs=31.25e-9)
+
+
+def test_settling_from_below_takes_the_same_time():
+    instants = np.arange(0, 4e-6, 31.25e-9)
+    above = measure.settled_from(instants, decay(instants, 1.0, 0.2, 0.3e-6), 0.2, 0.010)
+    below = measure.settled_from(instants, decay(instants, -0.6, 0.2, 0.3e-6), 0.2, 0.010)
+    assert below == pytest.approx(above)
+
+
+def test_settling_counts_the_last_excursion():
+    # in the band, out again at the fourth sample, then back for good
+    values = [0.5, 0.2, 0.2, 0.25, 0.2, 0.2]
+    instants = [0, 1, 2, 3, 4, 5]
+    assert measure.settled_from(instants, values, 0.2, 0.01) == 4
+    assert measure.settled_from(instants, [0.5, 0.25, 0.2, 0.2, 0.2, 0.2], 0.2, 0.01) == 2
+    assert measure.settled_from(instants, [0.2] * 6, 0.2, 0.01) == 0
+
+
+def test_settling_still_outside_at_the_end_fails():
+    with pytest.raises(measure.RecordError, match="still outside"):
+        measure.settled_from([0, 1, 2], [0.2, 0.2, 0.3], 0.2, 0.01)
+    with pytest.raises(measure.RecordError):
+        measure.settled_from([0, 1, 2], [0.2, float("nan"), 0.2], 0.2, 0.01)
+    with pytest.raises(measure.RecordError):
+        measure.settled_from([0, 1], [0.2, 0.2, 0.2], 0.2, 0.01)
+
+
+def test_final_level_known_answer():
+    values = [1.0, 0.5] + [0.30, 0.31, 0.29, 0.30]
+    assert measure.final_level(values, 4, 0.05) == pytest.approx(0.30)
+
+
+def test_final_level_of_a_moving_or_short_tail_fails():
+    with pytest.raises(measure.RecordError, match="still span"):
+        measure.final_level([0.30, 0.31, 0.32, 0.33], 4, 0.02)
+    with pytest.raises(measure.RecordError, match="needed"):
+        measure.final_level([0.30, 0.30, 0.30], 4, 0.02)

@@ -21,7 +21,7 @@ All figures on this page come from one run of `.ci/run` on a clean clone of main
 |---|---|---|---|
 | vinp, vinn | input | 0.9 V +- 0.25 V a side at full scale | differential input, sampled by bootstrapped switches on Cs1 = 1 pF a side |
 | clk | input | 0 to vdd, 50 % duty | 32 MHz clock, from which the two phases and their delayed copies are made inside |
-| rst_n | input | 0 to vdd | low holds the loop in reset; its release starts calibration |
+| rst_n | input | 0 to vdd | low holds the loop in reset, and its release starts calibration. Hold it low for at least 2 us after vdd and ibias reach their levels |
 | refp, refn | input | 1.15 V and 0.65 V | DAC and threshold references, 1 pF of DAC capacitance a side at the first integrator |
 | vcm | input | 0.9 V | common mode of the input, references, OTA outputs and comparators |
 | ibias | input | 20 uA into the pin | bias current, mirrored to every block |
@@ -44,7 +44,7 @@ The code of cycle n+1 carries the decision of cycle n. cal_done rises on the 40t
 
 ## Operation
 
-While rst_n is low the integrators are held in reset, the DAC is held at zero and the adder stops sampling. After release the comparator inputs are shorted to vcm through the adder's own floating left plates and both 5-bit trims are found by successive approximation, in parallel, from offset-binary 16. Each trial waits one clock and takes a majority of seven decisions. When cal_done rises, cal falls and the loop starts from reset. A live input during calibration does not reach the comparators.
+At power-up rst_n must stay low for at least 2 us after vdd and ibias reach their levels, because vcmi rises above its level while the bias cell starts and comes within 10 mV of it only 1.30 us later at worst (vcmi_startup, slow_cold), and until then OTA1's input pair has no headroom. While rst_n is low the integrators are held in reset, the DAC is held at zero and the adder stops sampling. After release the comparator inputs are shorted to vcm through the adder's own floating left plates and both 5-bit trims are found by successive approximation, in parallel, from offset-binary 16. Each trial waits one clock and takes a majority of seven decisions. When cal_done rises, cal falls and the loop starts from reset. A live input during calibration does not reach the comparators.
 
 ## Specification
 

@@ -1,0 +1,29 @@
+# vcmi came up late after power-up
+
+The modulator bench released rst_n 0.5 us after a 0.5 us supply ramp. At slow_cold the first integrator's outputs then sat near vdd for the first clocks after cal_done, and the measured window opened inside that recovery, so dc_mean read 0.442 % FS there and model_agreement 0.400 % FS.
+
+## Cause
+
+A run of the whole modulator held in reset for 15 us after a 0.5 us ramp (benches/startup.sp with the old bias cell, tt and slow_cold) showed the sequence:
+
+- vbn drives the gates of the four 500/5 um sinks of the two OTAs, and it was charged by 10 uA. It reached its level about 4.5 us after the ramp began.
+- Until then MN9 could not pull qref down, so ybuf sat at vdd and the follower MN11 lifted vcmi to 1.02 V at tt and 0.82 V at slow_cold.
+- Once vbn was up, MN11 was off and only MN12 (1.7 uA) pulled vcmi down, against about 13 pF of the 5 pF capacitor and the summing-node plates. vcmi fell at about 0.13 V/us and was within 10 mV of its level (0.355 V at tt, 0.176 V at slow_cold) only 9 to 10 us after the ramp began.
+
+While vcmi is that high, OTA1's lvt input pair has little or no headroom at 1.62 V, so the loop cannot start cleanly. Nothing in the datasheet said how long rst_n had to stay low.
+
+## Fix
+
+The bias cell now brings vbn up with 80 uA (MP2 144/1 um, MN4 145.6/5 um, the same densities as before) and runs the vcmi follower and its sink at 16 times the level-shift current (MN11 32/1 um, MN12 61.92/5 um at about 27 uA), so vcmi is pulled down from its start-up peak at about 2 V/us. The levels do not move: vcmi reads 0.353 V at tt and 0.178 V at slow_cold in reset. The bias cell draws about 95 uA more, 0.17 mW at 1.8 V.
+
+| Attempt | vbn current | Follower and sink | vcmi within 10 mV after a 20 ns ramp (worst corner) |
+|---|---|---|---|
+| old cell | 10 uA | 1.7 uA | about 9.5 us (slow_cold, 0.5 us ramp) |
+| 1 | 40 uA | 13.6 uA | 2.0 us (slow_cold) |
+| 2, kept | 80 uA | 27 uA | 1.30 us (slow_cold) |
+
+Each attempt ran the same deck at the four corners with `signoff sim signoff/baceld.toml startup`. The figures of the old cell and attempt 1 were read from the saved vcmi by eye, to about 0.1 us, before the bench had its post script. Attempt 2 is the bench's own figure, 1.11 us to 1.30 us at the four corners and 0.985 us at ff, 1.62 V, 85 C.
+
+The datasheet asks for rst_n to stay low for 2 us after vdd and ibias reach their levels, and the modulator benches release it at that time after their 0.5 us ramp. The project row vcmi_startup holds the start-up time to those 2 us at every corner, from a 20 ns ramp, because a supply and bias that step up leave the most to the bias cell after the ramp.
+
+With the new cell and the 2 us hold, `signoff sim signoff/baceld.toml modulator --corner tt,slow_cold` gave a mean error of 0.036 % FS at slow_cold (was 0.442 % FS) and 0.024 % FS at tt, with the model within 0.024 % FS of the transistors. The noise bench gave the same in-band figures as before to 0.01 uV (14.52 uV at slow_hot and 15.02 uV at ff, 1.62 V, 85 C), so the listed miss at that crossing did not move.
