@@ -45,7 +45,7 @@ The output code is two's complement (01 for +1, 00 for 0, 11 for -1).
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of main with an empty HOME (commit 8a109aa, 2026-12-23), held to six of the machine's eight cores while a second clean clone ran on the other two (see the ledger). It ran `signoff run` on all three configurations, and each ended SIGNOFF PASS. The quantizer is simulated from its extracted layout (capacitance only) in every bench. The OTA is simulated from its extracted layout in signoff/ota.toml and from its schematic everywhere else, and every other block from its schematic. Worst means the worst over tt, slow_cold, slow_hot and fast_cold, and over the 8 mismatch samples a corner where a row has them. Margin is the distance to the limit.
+Every figure below comes from one run of `.ci/run` on a clean clone of main with an empty HOME (commit b96d771, 2026-12-23), held to six of the machine's eight cores while a second clean clone ran on the other two (see the ledger). It ran `signoff run` on all three configurations. signoff/quantizer.toml and signoff/ota.toml ended SIGNOFF PASS, and signoff/baceld.toml ended SIGNOFF OPEN, because its one failed row, ota1_noise_fast_hot, is listed in signoff/pending. The quantizer is simulated from its extracted layout (capacitance only) in every bench. The OTA is simulated from its extracted layout in signoff/ota.toml and from its schematic everywhere else, and every other block from its schematic. Worst means the worst over tt, slow_cold, slow_hot and fast_cold, and over the 8 mismatch samples a corner where a row has them. Margin is the distance to the limit.
 
 | Row | Limit | Worst | Where | Margin | Source |
 |---|---|---|---|---|---|
@@ -53,24 +53,25 @@ Every figure below comes from one run of `.ci/run` on a clean clone of main with
 | residual_offset, quantizer alone | 3 mV | 1.71 mV | tt sample 5 | 1.29 mV | extracted quantizer, signoff/quantizer.toml (8 tt samples, as its locked row names no corners) |
 | raw_offset, before trim (printed only) | none | 5.73 mV | over 32 samples | | extracted quantizer, calibration |
 | calibration_time | 128 clocks | 40 clocks | every run | 88 clocks | extracted quantizer, calibration |
-| dc_mean_typical, bitstream mean error at +0.5 FS | 1 % FS | 0.0727 % FS | tt | 0.93 % FS | schematics and extracted quantizer, modulator |
-| dc_mean, the same at every corner | 1 % FS | 0.442 % FS | slow_cold | 0.56 % FS | modulator |
-| dc_mean_negative, the same at -0.5 FS | 1 % FS | 0.442 % FS | slow_cold | 0.56 % FS | modulator |
-| power while converting, from vdd (the co-simulated logic draws none) | 6.5 mW | 2.53 mW | tt | 3.97 mW | modulator |
-| summing_cm, integrator 1 summing nodes against vcmi | 25 mV | 10.4 mV | fast_cold | 14.6 mV | modulator |
-| sndr, SNDR at -6 dBFS from the model, lowest of four noise seeds | at least 60 dB | 67.00 dB | slow_hot | 7.00 dB | model with block simulations at each corner, sndr |
-| sndr_stretch | at least 64 dB | 67.00 dB | slow_hot | 3.00 dB | model, sndr |
-| model_agreement, model mean against the transistors' | 0.5 % FS | 0.400 % FS | slow_cold | 0.10 % FS | model and modulator |
-| state_agreement, rms and peak of x1 and x2, model against transistors | 25 % | 24.27 % | fast_cold | 0.73 % | model and modulator |
+| dc_mean_typical, bitstream mean error at +0.5 FS | 1 % FS | 0.0242 % FS | tt | 0.98 % FS | schematics and extracted quantizer, modulator |
+| dc_mean, the same at every corner | 1 % FS | 0.0484 % FS | slow_hot | 0.95 % FS | modulator |
+| dc_mean_negative, the same at -0.5 FS | 1 % FS | 0.0484 % FS | slow_hot | 0.95 % FS | modulator |
+| power while converting, from vdd (the co-simulated logic draws none) | 6.5 mW | 2.72 mW | tt | 3.78 mW | modulator |
+| summing_cm, integrator 1 summing nodes against vcmi | 25 mV | 6.09 mV | fast_cold | 18.9 mV | modulator |
+| vcmi_startup, vcmi within 10 mV of its level after a 20 ns supply and ibias ramp, modulator held in reset | 2 us | 1.30 us | slow_cold | 0.70 us | schematic, startup |
+| sndr, SNDR at -6 dBFS from the model, lowest of four noise seeds | at least 60 dB | 67.32 dB | slow_cold | 7.32 dB | model with block simulations at each corner, sndr |
+| sndr_stretch | at least 64 dB | 67.32 dB | slow_cold | 3.32 dB | model, sndr |
+| model_agreement, model mean against the transistors' | 0.5 % FS | 0.0604 % FS | fast_cold | 0.44 % FS | model and modulator |
+| state_agreement, rms and peak of x1 and x2, model against transistors | 25 % | 21.53 % | fast_cold | 3.47 % | model and modulator |
 | ota1_noise, OTA1's noise at the input, 100 Hz to 250 kHz (estimate) | 15 uV | 14.52 uV | slow_hot | 0.48 uV | schematic, noise |
-| ota1_noise_fast_hot (ff, 1.62 V, 85 C), from the crossing run | 15 uV | 15.02 uV | crossing | missed by 0.02 uV | schematic, noise |
-| ota1_gain over +-0.5 V | at least 55 dB | 56.79 dB | slow_hot | 1.79 dB | schematic, ota_gain |
-| ota1_gain, OTA alone | at least 55 dB | 55.62 dB | slow_hot | 0.62 dB | extracted OTA, signoff/ota.toml |
-| ota1_gain_fast_hot (ff, 1.62 V, 85 C) | at least 55 dB | 56.52 dB | crossing | 1.52 dB | schematic, ota_gain |
+| ota1_noise_fast_hot (ff, 1.62 V, 85 C) | 15 uV | 15.02 uV | crossing | missed by 0.02 uV, listed | schematic, noise |
+| ota1_gain over +-0.5 V | at least 55 dB | 56.91 dB | slow_hot | 1.91 dB | schematic, ota_gain |
+| ota1_gain, OTA alone | at least 55 dB | 55.63 dB | slow_hot | 0.63 dB | extracted OTA, signoff/ota.toml |
+| ota1_gain_fast_hot (ff, 1.62 V, 85 C) | at least 55 dB | 56.75 dB | crossing | 1.75 dB | schematic, ota_gain |
 | settling 14 ns into phase 2 | 1 % | 0.457 % | fast_cold | 0.54 % | schematic, settling |
-| settling_fast_hot (ff, 1.62 V, 85 C) | 1 % | 0.367 % | crossing | 0.63 % | schematic, settling |
+| settling_fast_hot (ff, 1.62 V, 85 C) | 1 % | 0.370 % | crossing | 0.63 % | schematic, settling |
 | stability, differential phase margin | at least 60 deg | 63.9 deg | fast_cold | 3.9 deg | schematic, stability |
-| cm_stability, CMFB phase margin | at least 45 deg | 97.4 deg | slow_cold | 52.4 deg | schematic, stability |
+| cm_stability, CMFB phase margin | at least 45 deg | 96.0 deg | slow_cold | 51.0 deg | schematic, stability |
 | stability_operating_point | 10 mV | 0.026 mV | fast_cold | | schematic, stability |
 | stability_control_hold, ctrl shift into the AC operating point | 2 mV | 1.81 mV | slow_hot | 0.19 mV | schematic, stability |
 | insitu_codes, codes with a live input against the quantizer alone | 1 code | 1 code | tt sample 1 | 0 | extracted quantizer, insitu |
@@ -89,11 +90,11 @@ Every figure below comes from one run of `.ci/run` on a clean clone of main with
 | quantizer_area (reported) | none | 1278.2 um2 | GDS bounding box | | layout |
 | OTA area (reported by signoff/ota.toml) | none | 20630 um2 | | | layout |
 
-The SNDR at each corner was 67.71 dB (tt), 67.78 dB (slow_cold), 67.00 dB (slow_hot) and 67.37 dB (fast_cold), each the lowest of seeds 1 to 4. The model took 236 uV to 254 uV a sample of white noise and 12.1 uV to 14.5 uV of OTA1's in-band noise, both estimates from .noise. The ideal loop gives 69.08 dB at the same tone, so the loop's own quantization still sets most of the figure.
+The SNDR at each corner was 67.54 dB (tt), 67.32 dB (slow_cold), 67.93 dB (slow_hot) and 67.47 dB (fast_cold), each the lowest of seeds 1 to 4. The model took 193 uV to 254 uV a sample of white noise and 12.1 uV to 14.5 uV of OTA1's in-band noise, both estimates from .noise. The ideal loop gives 69.08 dB at the same tone, so the loop's own quantization still sets most of the figure.
 
-Three figures sit close to their limits. state_agreement is set by the state peaks at fast_cold, 209.8 mV (x1) and 217.6 mV (x2) on the transistors against 160.1 mV and 164.8 mV in the model. The rms figures agree within 11 % at every corner. At +0.5 FS the loop sits on a limit cycle that the capacitor ratios pick, which makes the peaks fragile (doc/notes/model-reference.md), and we have not checked whether the larger transistor peaks at fast_cold come from that or from a block. trim_step keeps 0.1 mV, and ota1_noise 0.5 uV at slow_hot. The phase margin (63.9 deg) and the OTA gain on the schematic (56.8 dB) are under the 65 deg and 57 dB that we aim for, because the long sinks that quiet OTA1 load its fold nodes (doc/notes/ota-flicker.md). The mean error at +0.5 FS grew from 0.05 % FS to 0.44 % FS at slow_cold with the new OTA and quantizer, and the model follows only part of it (0.40 % FS of difference). We have not found its cause.
+Two figures sit close to their limits. trim_step keeps 0.1 mV, and ota1_noise 0.5 uV at slow_hot. state_agreement is set by the x1 peak at fast_cold, 131.8 mV on the transistors against 160.1 mV in the model, while the rms figures agree within 4 % at every corner. At +0.5 FS the loop sits on a limit cycle that the capacitor ratios pick, which makes the peaks fragile (doc/notes/model-reference.md). The phase margin (63.9 deg) and the OTA gain on the schematic (56.9 dB) are under the 65 deg and 57 dB that we aim for, because the long sinks that quiet OTA1 load its fold nodes (doc/notes/ota-flicker.md). The modulator benches release rst_n 2 us after their 0.5 us supply ramp, the hold that the datasheet asks for. Earlier runs released it after 0.5 us, before vcmi had come down from its start-up peak, and that start-up transient was the cause of their 0.44 % FS of mean error at slow_cold (doc/notes/vcmi-startup.md).
 
-All five planted faults were caught in the same run: the narrow transmission-gate PMOS by switch_settling (32.2 ns), the OTA current sources drawn at half length by ota1_gain (17.5 dB at slow_hot), the majority off by one in the logic by logic_bench (3819 failures), the missing spine via of the quantizer by LVS, and the missing via under the OTA's CMFB capacitors by LVS. The comparator, adder and DAC benches in signoff/baceld.toml are design benches that no row uses, so `signoff run` reports them as not run. The crossings of the specification's ranges were run again on this circuit by `make crossings` after the sign-off run (doc/crossings.md, schematics and extracted quantizer, nominal devices), with the noise bench added. Every row held there except OTA1's in-band noise at ff, 1.62 V and 85 C, 15.02 uV against 15 uV. That case is now the project row ota1_noise_fast_hot, which is listed in signoff/pending and was not in the run above. The datasheet (doc/datasheet.md) has the model's curves, the transistor-level DC transfer and the area.
+All five planted faults were caught in the same run: the narrow transmission-gate PMOS by switch_settling (32.2 ns), the OTA current sources drawn at half length by ota1_gain (17.6 dB at slow_hot), the majority off by one in the logic by logic_bench (3819 failures), the missing spine via of the quantizer by LVS, and the missing via under the OTA's CMFB capacitors by LVS. The comparator, adder and DAC benches in signoff/baceld.toml are design benches that no row uses, so `signoff run` reports them as not run. The crossings of the specification's ranges were run by `make crossings` on the circuit of this commit, just before the sign-off run (doc/crossings.md, schematics and extracted quantizer, nominal devices), with the startup bench added. Every row held there except OTA1's in-band noise at ff, 1.62 V and 85 C, 15.02 uV against 15 uV, which is the project row ota1_noise_fast_hot and stands in signoff/pending. The datasheet (doc/datasheet.md) has the model's curves, the transistor-level DC transfer and the area.
 
 ## Quantizer layout
 
@@ -165,24 +166,25 @@ The project needs the `signoff` command, installed on the machine. `signoff run`
 
 ## CI ledger
 
-Two clean clones of commit 8a109aa ran `.ci/run` at the same time on this 8-core machine, one held to cores 2 to 7 by taskset and the other to cores 0 and 1, each with an empty HOME. The first took 46.1 minutes from start to the three verdicts and 251 core-minutes (the user and system time of the whole run, measured by /usr/bin/time). The per-bench minutes below are the wall time of each run summed, from the times of the files in its run folder. The three configurations run side by side and signoff starts more runs than the six cores, so they add up to more than the core time.
+Two clean clones of commit b96d771 ran `.ci/run` at the same time on this 8-core machine, one held to cores 2 to 7 by taskset and the other to cores 0 and 1, each with an empty HOME. The first took 35.5 minutes from start to the three verdicts and 198 core-minutes (the user and system time of the whole run, measured by /usr/bin/time). The per-bench minutes below are the wall time of each run summed, from the times of the files in its run folder. The three configurations run side by side and signoff starts more runs than the six cores, so they add up to more than the core time.
 
 | Bench | Runs | Minutes | Each |
 |---|---|---|---|
-| calibration (baceld) | 32 (4 corners, 8 samples) | 100 | 3.1 |
-| calibration (quantizer, residual only) | 8 (tt, 8 samples) | 30 | 3.8 |
-| modulator, with the model's block simulations at +0.5 FS only | 8 (4 corners, +0.5 and -0.5 FS) | 86 | 10.8 |
-| insitu | 8 (4 corners, 2 samples) | 26 | 3.2 |
-| sndr, block simulations and the model with four seeds | 4 | 15 | 3.8 |
-| ota_gain on the extracted OTA (ota) | 4 | 11 | 2.8 |
-| ota_gain (baceld) | 5 (4 corners and the fast, hot crossing) | 7.2 | 1.4 |
-| stability | 4 | 4.1 | 1.0 |
-| settling | 5 | 3.7 | 0.7 |
-| flow | 1 | 1.6 | 1.6 |
-| clocks, noise, switch_ron, logic, walking_one | 12 | 1.3 | under 0.3 |
-| planted faults (baceld) | 3 | 3.0 | |
+| calibration (baceld) | 32 (4 corners, 8 samples) | 74 | 2.3 |
+| calibration (quantizer, residual only) | 8 (tt, 8 samples) | 19 | 2.4 |
+| modulator, with the model's block simulations at +0.5 FS only | 8 (4 corners, +0.5 and -0.5 FS) | 66 | 8.3 |
+| insitu | 8 (4 corners, 2 samples) | 20 | 2.5 |
+| sndr, block simulations and the model with four seeds | 4 | 13 | 3.3 |
+| ota_gain on the extracted OTA (ota) | 4 | 9.0 | 2.3 |
+| ota_gain (baceld) | 5 (4 corners and the fast, hot crossing) | 6.3 | 1.3 |
+| startup, whole modulator in reset for 3.3 us | 4 | 6.0 | 1.5 |
+| stability | 4 | 3.3 | 0.8 |
+| settling | 5 | 2.6 | 0.5 |
+| flow | 1 | 1.3 | 1.3 |
+| clocks, noise, switch_ron, logic, walking_one | 13 | 1.1 | under 0.2 |
+| planted faults (baceld) | 3 | 2.3 | |
 | DRC, LVS, extraction and the faults of both drawn blocks | | about 1 | |
 
-The ledger is over the 150 core-minutes that we aim for. The trim change left each calibration run at about 1.9 core-minutes measured alone (the bench's search and bisection were shortened, but the new quantizer costs more a clock), against the 1.5 aimed at, and the calibration benches carry over 40 % of the run-minutes. The OTA's configuration added about 12 run-minutes, and the stability bench now converts for 64 clocks before it freezes a phase, so that the CMFB settles. The model's block simulations now run in the four +0.5 FS modulator runs and the four sndr runs only. The overrun is listed in signoff/pending.
+The ledger is over the 150 core-minutes that we aim for. The calibration benches carry over 40 % of the run-minutes, and the whole-modulator runs most of the rest. The startup bench added 6 run-minutes, and the 2 us reset hold added 1.5 us to each modulator run. The model's block simulations run in the four +0.5 FS modulator runs and the four sndr runs only. The overrun is listed in signoff/pending.
 
-The clone held to cores 0 and 1 was green as well (rc 0, SIGNOFF PASS for all three configurations) in 112.8 minutes and 220 core-minutes. That is inside CI's 120 minutes by 7 minutes but over the 90 minutes that we aim for on 2 cores, so a 2-core machine has almost no room left. For its first 46 minutes the other six cores ran the first clone, so neither run was alone on the machine.
+The clone held to cores 0 and 1 was green as well (rc 0, SIGNOFF PASS for the two drawn blocks and SIGNOFF OPEN for the models configuration on its listed row, with the same figures as the first clone) in 104.5 minutes and 204 core-minutes. That is inside CI's 120 minutes by 15 minutes but over the 90 minutes that we aim for on 2 cores. For its first 35.5 minutes the other six cores ran the first clone, so neither run was alone on the machine for that time.

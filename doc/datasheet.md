@@ -4,16 +4,16 @@ BACELD is a second-order discrete-time delta-sigma modulator for SKY130 (sky130A
 
 ## Key figures
 
-All figures on this page come from one run of `.ci/run` on a clean clone of main at commit 8a109aa (2026-12-23), called the sign-off run below, unless a line names another run. The quantizer is simulated from its extracted layout (capacitance only) and every other block from its schematic. The OTA's layout is signed off on its own (signoff/ota.toml), and the whole-modulator benches still use its schematic.
+All figures on this page come from one run of `.ci/run` on a clean clone of main at commit b96d771 (2026-12-23), called the sign-off run below, unless a line names another run. The quantizer is simulated from its extracted layout (capacitance only) and every other block from its schematic. The OTA's layout is signed off on its own (signoff/ota.toml), and the whole-modulator benches still use its schematic.
 
 | Figure | Value | Source |
 |---|---|---|
-| SNDR at -6 dBFS, 48.8 kHz tone | 67.0 dB worst (slow_hot), 67.8 dB best (slow_cold), each the lowest of four noise seeds | model with block parameters of each corner |
+| SNDR at -6 dBFS, 48.8 kHz tone | 67.3 dB worst (slow_cold), 67.9 dB best (slow_hot), each the lowest of four noise seeds | model with block parameters of each corner |
 | In-band input-referred noise | 27 uV to 35 uV rms over the corners: sampled white noise of integrator 1's switches and OTA1 above the band (193 uV to 254 uV a sample, spread over the Nyquist band) with OTA1's own noise from 100 Hz to 250 kHz, flicker included (12.1 uV to 14.5 uV) | estimate from .noise of the first integrator frozen in each phase |
-| DC bitstream mean error at +-0.5 FS | 0.442 % FS or less (slow_cold), 0.073 % FS at tt | schematics and extracted quantizer |
-| Power while converting | 2.53 mW at tt and 1.8 V | schematics and extracted quantizer |
+| DC bitstream mean error at +-0.5 FS | 0.048 % FS or less (slow_hot), 0.024 % FS at tt | schematics and extracted quantizer |
+| Power while converting | 2.72 mW at tt and 1.8 V | schematics and extracted quantizer |
 | Calibration | 40 clocks, residual offset 1.90 mV or less over 32 mismatch samples | extracted quantizer |
-| Area | about 0.070 mm2, of which the two OTAs and the quantizer are drawn | see Area |
+| Area | about 0.074 mm2, of which the two OTAs and the quantizer are drawn | see Area |
 
 ## Ports
 
@@ -52,29 +52,30 @@ Worst is the worst over tt, slow_cold, slow_hot and fast_cold, and over the 8 mi
 
 | Row | Limit | Worst | Where | Margin | Source |
 |---|---|---|---|---|---|
-| sndr, SNDR at -6 dBFS, lowest of four seeds | at least 60 dB | 67.00 dB | slow_hot | 7.00 dB | model |
-| sndr_stretch | at least 64 dB (stretch) | 67.00 dB | slow_hot | 3.00 dB | model |
-| model_agreement, model mean against the transistors' | 0.5 % FS | 0.400 % FS | slow_cold | 0.10 % FS | model and schematic |
-| dc_mean_typical, mean error at +0.5 FS | 1 % FS | 0.0727 % FS | tt | 0.93 % FS | schematic |
-| dc_mean | 1 % FS | 0.442 % FS | slow_cold | 0.56 % FS | schematic |
-| power | 6.5 mW | 2.53 mW | tt | 3.97 mW | schematic |
+| sndr, SNDR at -6 dBFS, lowest of four seeds | at least 60 dB | 67.32 dB | slow_cold | 7.32 dB | model |
+| sndr_stretch | at least 64 dB (stretch) | 67.32 dB | slow_cold | 3.32 dB | model |
+| model_agreement, model mean against the transistors' | 0.5 % FS | 0.0604 % FS | fast_cold | 0.44 % FS | model and schematic |
+| dc_mean_typical, mean error at +0.5 FS | 1 % FS | 0.0242 % FS | tt | 0.98 % FS | schematic |
+| dc_mean | 1 % FS | 0.0484 % FS | slow_hot | 0.95 % FS | schematic |
+| power | 6.5 mW | 2.72 mW | tt | 3.78 mW | schematic |
 | residual_offset, after trim | 3 mV | 1.90 mV | fast_cold sample 8 | 1.10 mV | extracted quantizer |
 | raw_offset, before trim (printed only) | none | 5.73 mV | over 32 samples | | extracted quantizer |
 | calibration_time | 128 clocks | 40 clocks | every run | 88 clocks | extracted quantizer |
-| ota1_gain over +-0.5 V | at least 55 dB | 56.79 dB | slow_hot | 1.79 dB | schematic |
-| ota1_gain, OTA alone | at least 55 dB | 55.62 dB | slow_hot | 0.62 dB | extracted OTA |
+| ota1_gain over +-0.5 V | at least 55 dB | 56.91 dB | slow_hot | 1.91 dB | schematic |
+| ota1_gain, OTA alone | at least 55 dB | 55.63 dB | slow_hot | 0.63 dB | extracted OTA |
 | settling, 14 ns into phase 2 | 1 % | 0.457 % | fast_cold | 0.54 % | schematic |
 | stability, differential phase margin | at least 60 deg | 63.9 deg | fast_cold | 3.9 deg | schematic |
-| cm_stability, CMFB phase margin | at least 45 deg | 97.4 deg | slow_cold | 52.4 deg | schematic |
+| cm_stability, CMFB phase margin | at least 45 deg | 96.0 deg | slow_cold | 51.0 deg | schematic |
 | logic_bench, failed checks | 0 | 0 | RTL | | Icarus |
 | logic_reset, unknown outputs after reset | 0 | 0 | RTL | | Icarus |
 | flow_violations | 0 | 0 | routed logic | | OpenROAD on sky130hd |
 | setup_slack, slow Liberty with max RC, 5 % derate | at least 0 ns | 3.91 ns | reset bound at slow | 3.91 ns | routed logic, OpenRCX parasitics |
 | hold_slack, fast Liberty with min RC, 5 % derate | at least 0 ns | 0.224 ns | register to register at fast | 0.224 ns | routed logic, OpenRCX parasitics |
 | quantizer_area (reported) | none | 1278.2 um2 | GDS bounding box | | layout |
-| dc_mean_negative, mean error at -0.5 FS | 1 % FS | 0.442 % FS | slow_cold | 0.56 % FS | schematic |
-| summing_cm, summing nodes against vcmi | 25 mV | 10.4 mV | fast_cold | 14.6 mV | schematic |
-| state_agreement, rms and peak of x1 and x2 | 25 % | 24.27 % | fast_cold | 0.73 % | model and schematic |
+| dc_mean_negative, mean error at -0.5 FS | 1 % FS | 0.0484 % FS | slow_hot | 0.95 % FS | schematic |
+| summing_cm, summing nodes against vcmi | 25 mV | 6.09 mV | fast_cold | 18.9 mV | schematic |
+| vcmi_startup, vcmi within 10 mV after a 20 ns supply and ibias ramp, in reset | 2 us | 1.30 us | slow_cold | 0.70 us | schematic |
+| state_agreement, rms and peak of x1 and x2 | 25 % | 21.53 % | fast_cold | 3.47 % | model and schematic |
 | ota1_noise, OTA1's in-band noise at the input | 15 uV | 14.52 uV | slow_hot | 0.48 uV | schematic, estimate from .noise |
 | dac_code_in_phase2 | 0 | 0 | every corner | | schematic |
 | undecided_modulator and undecided_calibration | 0 | 0 | every run | | schematic, extracted quantizer |
@@ -86,8 +87,8 @@ Worst is the worst over tt, slow_cold, slow_hot and fast_cold, and over the 8 mi
 | stability_operating_point | 10 mV | 0.026 mV | fast_cold | | schematic |
 | stability_control_hold | 2 mV | 1.81 mV | slow_hot | 0.19 mV | schematic |
 | cosim_binding, mismatched bits | 0 | 0 | no corner | | co-simulated logic |
-| ota1_gain_fast_hot (ff, 1.62 V, 85 C) | at least 55 dB | 56.52 dB | crossing | 1.52 dB | schematic |
-| settling_fast_hot (ff, 1.62 V, 85 C) | 1 % | 0.367 % | crossing | 0.63 % | schematic |
+| ota1_gain_fast_hot (ff, 1.62 V, 85 C) | at least 55 dB | 56.75 dB | crossing | 1.75 dB | schematic |
+| settling_fast_hot (ff, 1.62 V, 85 C) | 1 % | 0.370 % | crossing | 0.63 % | schematic |
 
 Both trim rows are met with the complementary low-Vt trim arrays (doc/notes/trim-units.md), the step with 0.1 mV to spare. The loop shapes comparator offsets: in a scratch run of baceld/model.py with the plan's ratios and 300 uV of noise a sample, trip points moved by 3 mV either way changed SNDR at -6 dBFS by 0.6 dB or less, about the spread between noise seeds.
 
@@ -95,7 +96,7 @@ Both trim rows are met with the complementary low-Vt trim arrays (doc/notes/trim
 
 Each plot is made by doc/plots.py (`make plots`) from the run it names.
 
-The model's output spectrum at -6 dBFS at the worst corner of the sign-off run (slow_hot, seed 1). The noise rises at 40 dB a decade above the 250 kHz band edge (dashed).
+The model's output spectrum at -6 dBFS at the worst corner of the sign-off run (slow_cold, seed 1; the title gives that corner's row figure, the lowest of four seeds). The noise rises at 40 dB a decade above the 250 kHz band edge (dashed).
 
 ![Model spectrum](sndr_spectrum.png)
 
@@ -121,7 +122,7 @@ The OTA layout, drawn by layout/ota.tcl and pictured by layout/picture.py.
 
 ## Area
 
-The drawn blocks' areas are read from their layout runs: the quantizer 1266.24 um2 (1278.2 um2 as signoff's bounding box, which takes in the implants past the rails) and the OTA 20629.63 um2, used twice. The routed logic fills a die of 80 um by 80 um (6400 um2) in the OpenROAD flow. The rest is an estimate by doc/area.py from the netlists of commit 8a109aa, which takes four times the gate area of each transistor and a 2 um border round each MIM plate. No layout of these blocks exists.
+The drawn blocks' areas are read from their layout runs: the quantizer 1266.24 um2 (1278.2 um2 as signoff's bounding box, which takes in the implants past the rails) and the OTA 20629.63 um2, used twice. The routed logic fills a die of 80 um by 80 um (6400 um2) in the OpenROAD flow. The rest is an estimate by doc/area.py from the netlists of commit b96d771, which takes four times the gate area of each transistor and a 2 um border round each MIM plate. No layout of these blocks exists.
 
 | Block | Transistors (um2, estimate) | MIM (um2, estimate) |
 |---|---|---|
@@ -129,11 +130,11 @@ The drawn blocks' areas are read from their layout runs: the quantizer 1266.24 u
 | integrator2 without its OTA | 419 | 1607 |
 | dac | 624 | 1374 |
 | adder | 243 | 2297 |
-| bias | 1699 | 7540 |
+| bias | 6032 | 7540 |
 | clockgen | 92 | 0 |
-| modulator without the OTAs, the quantizer and the logic | 3550 | 17504 |
+| modulator without the OTAs, the quantizer and the logic | 7883 | 17504 |
 
-With the two OTAs, the quantizer and the logic this comes to about 0.070 mm2, before any wiring between the blocks. The OTAs take about 0.041 mm2 of it, most of it the 500/5 um current sinks that keep OTA1's flicker noise down, so the plan's 0.05 mm2 is exceeded.
+With the two OTAs, the quantizer and the logic this comes to about 0.074 mm2, before any wiring between the blocks. The OTAs take about 0.041 mm2 of it, most of it the 500/5 um current sinks that keep OTA1's flicker noise down, so the plan's 0.05 mm2 is exceeded.
 
 ## Model and its limits
 
@@ -141,6 +142,6 @@ The SNDR rows come from the behavioural model (baceld/model.py), which takes its
 
 ## Open items
 
-- OTA1's in-band noise is 15.02 uV at ff, 1.62 V and 85 C against its 15 uV row, in the crossing run after the sign-off run (doc/crossings.md).
+- OTA1's in-band noise is 15.02 uV at ff, 1.62 V and 85 C against its 15 uV row, in the sign-off run and in the crossing run (doc/crossings.md).
 - The whole-modulator benches simulate the OTA's schematic, because cm_stability misses with the extracted OTA (doc/notes/ota-layout.md).
-- The CI run takes about 250 core-minutes, above the 150 aimed at, and 112.8 minutes held to 2 cores, above the 90 aimed at (README, CI ledger).
+- The CI run takes about 200 core-minutes, above the 150 aimed at, and 104.5 minutes held to 2 cores, above the 90 aimed at (README, CI ledger).

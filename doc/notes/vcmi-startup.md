@@ -1,6 +1,6 @@
 # vcmi came up late after power-up
 
-The modulator bench released rst_n 0.5 us after a 0.5 us supply ramp. At slow_cold the first integrator's outputs then sat near vdd for the first clocks after cal_done, and the measured window opened inside that recovery, so dc_mean read 0.442 % FS there and model_agreement 0.400 % FS.
+The modulator bench released rst_n 0.5 us after a 0.5 us supply ramp. In the sign-off run of commit 8a109aa it read 0.442 % FS of mean error at slow_cold, against 0.073 % FS at tt, and the model stayed 0.400 % FS away, because the model starts from settled biases.
 
 ## Cause
 
@@ -26,4 +26,4 @@ Each attempt ran the same deck at the four corners with `signoff sim signoff/bac
 
 The datasheet asks for rst_n to stay low for 2 us after vdd and ibias reach their levels, and the modulator benches release it at that time after their 0.5 us ramp. The project row vcmi_startup holds the start-up time to those 2 us at every corner, from a 20 ns ramp, because a supply and bias that step up leave the most to the bias cell after the ramp.
 
-With the new cell and the 2 us hold, `signoff sim signoff/baceld.toml modulator --corner tt,slow_cold` gave a mean error of 0.036 % FS at slow_cold (was 0.442 % FS) and 0.024 % FS at tt, with the model within 0.024 % FS of the transistors. The noise bench gave the same in-band figures as before to 0.01 uV (14.52 uV at slow_hot and 15.02 uV at ff, 1.62 V, 85 C), so the listed miss at that crossing did not move.
+With the new cell and the 2 us hold, `signoff sim signoff/baceld.toml modulator --corner tt,slow_cold` gave a mean error of 0.036 % FS at slow_cold (was 0.442 % FS) and 0.024 % FS at tt, with the model within 0.024 % FS of the transistors. The noise bench gave the same in-band figures as before to 0.01 uV (14.52 uV at slow_hot and 15.02 uV at ff, 1.62 V, 85 C), so the listed miss at that crossing did not move. The clean-clone sign-off run of commit b96d771 then gave a mean error of 0.048 % FS or less at every corner (0.036 % FS at slow_cold), model_agreement of 0.060 % FS or less and 2.72 mW at tt.
