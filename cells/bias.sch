@@ -134,7 +134,7 @@ C {lab_pin.sym} 2120 -230 0 1 {name=l124 lab=ybuf}
 C {lab_pin.sym} 2080 -200 0 0 {name=l125 lab=ybuf}
 C {lab_pin.sym} 2120 -170 0 1 {name=l126 lab=qref}
 C {lab_pin.sym} 2120 -200 0 1 {name=l127 lab=vss}
-T {level shift, matched to MN11} 2140 -240 0 0 0.2 0.2 {}
+T {level shift for MN11} 2140 -240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 -200 0 0 {name=MN11 L=1 W=32 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2420 -230 0 1 {name=l128 lab=vdd}
 C {lab_pin.sym} 2380 -200 0 0 {name=l129 lab=ybuf}
@@ -146,7 +146,7 @@ C {lab_pin.sym} 2420 -110 0 1 {name=l132 lab=vcmi}
 C {lab_pin.sym} 2380 -80 0 0 {name=l133 lab=vbn}
 C {lab_pin.sym} 2420 -50 0 1 {name=l134 lab=vss}
 C {lab_pin.sym} 2420 -80 0 1 {name=l135 lab=vss}
-T {sixteen times MN10, which pulls vcmi down from its start-up peak at about 2 V/us} 2440 -40 0 0 0.2 0.2 {}
+T {about 33 uA, 19 times MN10, which pulls vcmi down from its start-up peak at about 2 V/us. MN11 runs at 1.2 times the density of MN10, which puts vcmi 2 mV lower.} 2440 -40 0 0 0.2 0.2 {}
 T {DECOUPLING} -200 0 0 0 0.3 0.3 {}
 T {vcmi takes the charge of the sampling capacitors every 31.25 ns, so it gets the largest capacitor.} -200 30 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -200 120 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}

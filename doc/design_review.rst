@@ -370,7 +370,7 @@ budgets and the drawn OTA were revised from its findings, and the project's fixe
    * - S1
      - rst_n released 0.5 us after the supply ramp found vcmi near 0.8 V at slow_cold (mean error 0.442 % FS).
      - serious
-     - 80 uA into vbn, vcmi follower at 27 uA, 2 us reset hold in the datasheet.
+     - 80 uA into vbn, vcmi follower at 33 uA, 2 us reset hold in the datasheet.
      - ``vcmi_startup``, every corner
 
 Departures from the plan

@@ -7,7 +7,7 @@ The input pair of OTA1 (pfet_01v8_lvt, W = 300 um, L = 0.5 um) stays in saturati
 - MN7 (gate at vbnc) and MN8 (gate at vbn) make a replica fold node frep at the density of the OTA cascode and sink.
 - MP4 feeds 10 uA into srep. About 6 uA of it crosses MN13 into frep, so srep sits one margin above the fold level.
 - MP7 is an lvt device at the density of the pair, diode connected from srep, with its body at its source like the pair. Its gate qref is the fold level plus the margin less the pair's gate-source voltage.
-- MN10 and MN11 form a matched level shift and follower, so vcmi is a low-impedance copy of qref and the integrators' switch charge does not load the replica.
+- MN10 and MN11 form a level shift and follower, so vcmi is a low-impedance copy of qref and the integrators' switch charge does not load the replica. Since the start-up change (see the vcmi start-up note) MN11 runs at 1.2 times the density of MN10, which puts vcmi about 2 mV lower.
 
 With the tail at vcmi + |Vgs|, the source-drain voltage of the pair equals the margin to within 40 mV at every corner.
 
